@@ -1,0 +1,270 @@
+#!/usr/bin/env python3
+"""Figures of the ledger-null benches, read from the files that each deck writes."""
+import math
+import os
+import re
+import sys
+
+import numpy as np
+
+PERIOD_COUNT = 2          # whole periods averaged once settled
+GAIN_NOMINAL = 10.0
+
+
+class MeasureError(Exception):
+    pass
+
+
+# READING
+
+def read_columns(path, columns):
+    """wrdata output as an array; garbled, short or missing files fail."""
+    if not os.path.isfile(path):
+        raise MeasureError(f"{path}: missing")
+    rows = []
+    with open(path) as handle:
+        for number, line in enumerate(handle, 1):
+            fields = line.split()
+            if not fields:
+                continue
+            try:
+                values = [float(field) for field in fields]
+            except ValueError:
+                raise MeasureError(f"{path}:{number}: not numbers: {line.strip()[:60]}")
+            if len(values) != columns:
+                raise MeasureError(f"{path}:{number}: {len(values)} columns, expected {columns}")
+            rows.append(values)
+    if len(rows) < 2:
+        raise MeasureError(f"{path}: no data")
+    data = np.array(rows)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path}: values that are not finite")
+    return data
+
+
+def cpu_seconds(log_path):
+    """ngspice's analysis time, from the rusage lines of the run log."""
+    if not os.path.isfile(log_path):
+        raise MeasureError(f"{log_path}: missing")
+    found = re.findall(r"Total analysis time \(seconds\) = ([0-9.eE+-]+)", open(log_path).read())
+    if not found:
+        raise MeasureError(f"{log_path}: no analysis time")
+    return float(found[-1])
+
+
+# CLOCKED WAVEFORMS
+
+def rising_edges(time, clock, level):
+    """Times at which the clock rises through level, interpolated."""
+    below = clock < level
+    index = np.nonzero(below[:-1] & ~below[1:])[0]
+    t0, t1 = time[index], time[index + 1]
+    c0, c1 = clock[index], clock[index + 1]
+    return t0 + (level - c0) * (t1 - t0) / (c1 - c0)
+
+
+def window_average(time, value, start, end):
+    """Trapezoidal mean of value over [start, end], ends interpolated."""
+    if start < time[0] or end > time[-1] or end <= start:
+        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the data")
+    inside = (time > start) & (time < end)
+    t = np.concatenate(([start], time[inside], [end]))
+    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
+    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
+
+
+def period_averages(time, value, edges):
+    return [window_average(time, value, a, b) for a, b in zip(edges[:-1], edges[1:])]
+
+
+def plateau(time, value, edges, before, count=PERIOD_COUNT):
+    """Mean over the last count whole periods that end by time before."""
+    usable = [edge for edge in edges if edge <= before]
+    if len(usable) < count + 1:
+        raise MeasureError(f"fewer than {count} whole periods before {before:.4g} s")
+    return window_average(time, value, usable[-count - 1], usable[-1])
+
+
+def settle_time(time, value, edges, tolerance):
+    """Start of the first period from which every period mean stays within
+    tolerance (a fraction) of the last period's mean."""
+    means = period_averages(time, value, edges)
+    if len(means) < 3:
+        raise MeasureError("fewer than three whole periods")
+    final = means[-1]
+    settled = len(means) - 1
+    while settled > 0 and abs(means[settled - 1] - final) <= tolerance * abs(final):
+        settled -= 1
+    if settled >= len(means) - 2:
+        raise MeasureError("never settled before the last two periods")
+    return edges[settled]
+
+
+# LOOP GAIN
+
+def tian_loop_gain(voltage_run, current_run):
+    """Loop gain from the two injections of a Tian probe.
+
+    voltage_run: columns f, re/im of v(a), v(b); current_run: f, re/im of
+    i(probe) from side a to side b with 1 A injected into side b."""
+    v_a = voltage_run[:, 1] + 1j * voltage_run[:, 2]
+    v_b = voltage_run[:, 3] + 1j * voltage_run[:, 4]
+    i_probe = current_run[:, 1] + 1j * current_run[:, 2]
+    if np.any(v_b == 0) or np.any(i_probe == 1):
+        raise MeasureError("degenerate probe data")
+    t_voltage = -v_a / v_b
+    t_current = -i_probe / (i_probe - 1)
+    return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
+
+
+def phase_margin(frequency, loop):
+    """180 degrees plus the loop's phase where its magnitude first falls through 1."""
+    magnitude = np.abs(loop)
+    phase = np.degrees(np.unwrap(np.angle(loop)))
+    if magnitude[0] <= 1:
+        raise MeasureError("loop gain is below 1 at the lowest frequency")
+    below = np.nonzero(magnitude <= 1)[0]
+    if len(below) == 0:
+        raise MeasureError("loop gain never falls to 1")
+    k = below[0]
+    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
+    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
+    x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+    crossing = math.exp(x)
+    return 180 + float(np.interp(x, [x0, x1], [phase[k - 1], phase[k]])), crossing
+
+
+# NOISE
+
+def noise_floor(frequency, density, low, high):
+    """Median input-referred density over [low, high]."""
+    band = (frequency >= low) & (frequency <= high)
+    if np.count_nonzero(band) < 3:
+        raise MeasureError("too few noise points in the band")
+    return float(np.median(density[band]))
+
+
+# TRIM DAC
+
+def dac_figures(codes, out, gain):
+    """Input-referred steps of OUT over codes -127..+127."""
+    order = np.argsort(codes)
+    codes, out = np.asarray(codes)[order], np.asarray(out)[order]
+    if list(codes) != list(range(-127, 128)):
+        raise MeasureError("codes -127..+127 are not all present")
+    if not gain > 0:
+        raise MeasureError("gain is not positive")
+    offset = out / gain
+    steps = np.diff(offset)
+    zero = 127
+    return {
+        "step_pos": (offset[-1] - offset[zero]) / 127,
+        "step_neg": (offset[zero] - offset[0]) / 127,
+        "range_pos": abs(offset[-1] - offset[zero]),
+        "range_neg": abs(offset[zero] - offset[0]),
+        "step_min": float(np.min(steps)),
+    }
+
+
+# BENCHES
+
+def run_file(name):
+    return os.path.join(os.environ.get("SIGNOFF_DIR", "."), name)
+
+
+def clocked(name):
+    data = read_columns(run_file(name), 4)
+    time, out, clock = data[:, 0], data[:, 1], data[:, 3]
+    edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
+    return time, out, edges
+
+
+def bench_func():
+    time, out, edges = clocked("func.txt")
+    level = plateau(time, out, edges, time[-1])
+    print(f"out_err_pct = {abs(level - 0.75) / 0.75 * 100:.5f}")
+
+
+def bench_startup():
+    time, out, edges = clocked("startup.txt")
+    print(f"settle_us = {settle_time(time, out, edges, 0.01) * 1e6:.3f}")
+
+
+def bench_gain():
+    time, out, edges = clocked("gain.txt")
+    step_time = read_columns(run_file("gain_step.txt"), 2)[0, 1]
+    low = plateau(time, out, edges, step_time)
+    high = plateau(time, out, edges, time[-1])
+    slope = (high - low) / 0.140
+    print(f"err_pct = {abs(slope / GAIN_NOMINAL - 1) * 100:.5f}")
+
+
+def bench_swing():
+    time, out, edges = clocked("swing.txt")
+    marks = read_columns(run_file("swing_marks.txt"), 2)[:, 1]
+    if len(marks) != 4:
+        raise MeasureError("swing needs four plateau ends")
+    levels = [plateau(time, out, edges, mark) for mark in marks]
+    for low, high in ((levels[0], levels[1]), (levels[2], levels[3])):
+        slope = (high - low) / 1e-3
+        print(f"gain_err_pct = {abs(slope / GAIN_NOMINAL - 1) * 100:.5f}")
+
+
+def bench_idd():
+    data = read_columns(run_file("idd.txt"), 4)
+    time, current, clock = data[:, 0], -data[:, 1], data[:, 3]
+    edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
+    print(f"idd_ua = {plateau(time, current, edges, time[-1]) * 1e6:.4f}")
+
+
+def bench_loop():
+    for phase in ("high", "low"):
+        voltage_run = read_columns(run_file(f"loop_{phase}_v.txt"), 5)
+        current_run = read_columns(run_file(f"loop_{phase}_i.txt"), 3)
+        loop = tian_loop_gain(voltage_run, current_run)
+        margin, crossing = phase_margin(voltage_run[:, 0], loop)
+        print(f"pm_deg = {margin:.3f}")
+        print(f"clock {phase}: crossover {crossing / 1e3:.1f} kHz, low-frequency loop gain "
+              f"{20 * math.log10(abs(loop[0])):.1f} dB")
+
+
+def bench_noise():
+    data = read_columns(run_file("noise.txt"), 2)
+    floor = noise_floor(data[:, 0], data[:, 1], 20e3, 100e3)
+    print(f"floor_nv = {floor * 1e9:.3f}")
+
+
+def bench_dac():
+    data = read_columns(run_file("dac.txt"), 2)
+    gain_data = read_columns(run_file("dac_gain.txt"), 2)
+    gain = (gain_data[1, 1] - gain_data[0, 1]) / (gain_data[1, 0] - gain_data[0, 0])
+    figures = dac_figures(data[:, 0], data[:, 1], gain)
+    print(f"step_uv = {figures['step_pos'] * 1e6:.4f}")
+    print(f"step_uv = {figures['step_neg'] * 1e6:.4f}")
+    print(f"range_uv = {figures['range_pos'] * 1e6:.3f}")
+    print(f"range_uv = {figures['range_neg'] * 1e6:.3f}")
+    print(f"step_min_uv = {figures['step_min'] * 1e6:.4f}")
+    print(f"dac gain {gain:.5f} V/V")
+
+
+BENCHES = {
+    "func": bench_func, "startup": bench_startup, "gain": bench_gain, "swing": bench_swing,
+    "idd": bench_idd, "loop": bench_loop, "noise": bench_noise, "dac": bench_dac,
+}
+
+
+def main(argv):
+    if len(argv) != 2 or argv[1] not in BENCHES:
+        print(f"usage: post.py {'|'.join(BENCHES)}", file=sys.stderr)
+        return 2
+    try:
+        BENCHES[argv[1]]()
+        print(f"cpu_s = {cpu_seconds(run_file('run.log')):.2f}")
+    except MeasureError as error:
+        print(f"post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))
