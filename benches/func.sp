@@ -1,6 +1,5 @@
 * ledger-null func: OUT at 75 mV in, clocked, code 0
 .param tclk=15.625u
-
 * SUPPLIES
 Vdd VDD 0 {vdd}
 Vrefsup REFSUP 0 1.8
@@ -28,9 +27,10 @@ Rmag0 CODES MAG0 100
 Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 
 .control
-save v(out) v(clk)
+set wr_singlescale
+save v(out) v(clk) v(vin)
 tran 50n 109.375u 0 50n
-wrdata func.txt v(out) v(clk)
+wrdata func.txt v(out) v(clk) v(vin)
 rusage
 .endc
 .end

@@ -85,6 +85,25 @@ def plateau(time, value, edges, before, count=PERIOD_COUNT):
     return window_average(time, value, usable[-count - 1], usable[-1])
 
 
+def input_segments(time, level, tolerance=1e-9):
+    """(level, end time) of each stretch over which the input stands still."""
+    moving = np.abs(np.diff(level)) > tolerance
+    segments = []
+    start = 0
+    for k in range(len(moving) + 1):
+        if k == len(moving) or moving[k]:
+            if k > start:
+                segments.append((float(level[start]), float(time[k])))
+            start = k + 1
+    return segments
+
+
+def plateaus(time, value, edges, level, count=PERIOD_COUNT):
+    """(input, mean of value) for each input step, over the last whole periods of the step."""
+    return [(step, plateau(time, value, edges, end, count))
+            for step, end in input_segments(time, level)]
+
+
 def settle_time(time, value, edges, tolerance):
     """Start of the first period from which every period mean stays within
     tolerance (a fraction) of the last period's mean."""
@@ -110,10 +129,10 @@ def tian_loop_gain(voltage_run, current_run):
     v_a = voltage_run[:, 1] + 1j * voltage_run[:, 2]
     v_b = voltage_run[:, 3] + 1j * voltage_run[:, 4]
     i_probe = current_run[:, 1] + 1j * current_run[:, 2]
-    if np.any(v_b == 0) or np.any(i_probe == 1):
+    if np.any(v_b == 0) or np.any(i_probe == -1):
         raise MeasureError("degenerate probe data")
     t_voltage = -v_a / v_b
-    t_current = -i_probe / (i_probe - 1)
+    t_current = -i_probe / (i_probe + 1)
     return (t_voltage * t_current - 1) / (t_voltage + t_current + 2)
 
 
@@ -137,11 +156,16 @@ def phase_margin(frequency, loop):
 # NOISE
 
 def noise_floor(frequency, density, low, high):
-    """Median input-referred density over [low, high]."""
+    """White part of density over [low, high], from a fit of power = white + flicker / f."""
     band = (frequency >= low) & (frequency <= high)
-    if np.count_nonzero(band) < 3:
+    if np.count_nonzero(band) < 5:
         raise MeasureError("too few noise points in the band")
-    return float(np.median(density[band]))
+    power = density[band] ** 2
+    design = np.column_stack((np.ones(np.count_nonzero(band)), 1 / frequency[band]))
+    (white, flicker), *_ = np.linalg.lstsq(design, power, rcond=None)
+    if white <= 0:
+        raise MeasureError("no white floor in the band")
+    return float(np.sqrt(white))
 
 
 # TRIM DAC
@@ -173,54 +197,58 @@ def run_file(name):
 
 
 def clocked(name):
+    """time, value, clock edges and input of a clocked run (t, value, clock, input)."""
     data = read_columns(run_file(name), 4)
-    time, out, clock = data[:, 0], data[:, 1], data[:, 3]
+    time, value, clock, level = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
     edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
-    return time, out, edges
+    return time, value, edges, level
+
+
+def plateau_list(name, expected):
+    time, out, edges, level = clocked(name)
+    found = plateaus(time, out, edges, level)
+    if len(found) != expected:
+        raise MeasureError(f"{name}: {len(found)} input plateaus, expected {expected}")
+    return found
+
+
+def slope_error_pct(low, high):
+    slope = (high[1] - low[1]) / (high[0] - low[0])
+    return abs(slope / GAIN_NOMINAL - 1) * 100
 
 
 def bench_func():
-    time, out, edges = clocked("func.txt")
-    level = plateau(time, out, edges, time[-1])
-    print(f"out_err_pct = {abs(level - 0.75) / 0.75 * 100:.5f}")
+    (level, out), = plateau_list("func.txt", 1)
+    print(f"out_err_pct = {abs(out - 0.75) / 0.75 * 100:.5f}")
 
 
 def bench_startup():
-    time, out, edges = clocked("startup.txt")
+    time, out, edges, _ = clocked("startup.txt")
     print(f"settle_us = {settle_time(time, out, edges, 0.01) * 1e6:.3f}")
 
 
 def bench_gain():
-    time, out, edges = clocked("gain.txt")
-    step_time = read_columns(run_file("gain_step.txt"), 2)[0, 1]
-    low = plateau(time, out, edges, step_time)
-    high = plateau(time, out, edges, time[-1])
-    slope = (high - low) / 0.140
-    print(f"err_pct = {abs(slope / GAIN_NOMINAL - 1) * 100:.5f}")
+    low, high = plateau_list("gain.txt", 2)
+    print(f"err_pct = {slope_error_pct(low, high):.5f}")
 
 
 def bench_swing():
-    time, out, edges = clocked("swing.txt")
-    marks = read_columns(run_file("swing_marks.txt"), 2)[:, 1]
-    if len(marks) != 4:
-        raise MeasureError("swing needs four plateau ends")
-    levels = [plateau(time, out, edges, mark) for mark in marks]
-    for low, high in ((levels[0], levels[1]), (levels[2], levels[3])):
-        slope = (high - low) / 1e-3
-        print(f"gain_err_pct = {abs(slope / GAIN_NOMINAL - 1) * 100:.5f}")
+    found = plateau_list("swing.txt", 4)
+    for low, high in (found[0:2], found[2:4]):
+        print(f"gain_err_pct = {slope_error_pct(low, high):.5f}")
 
 
 def bench_idd():
-    data = read_columns(run_file("idd.txt"), 4)
-    time, current, clock = data[:, 0], -data[:, 1], data[:, 3]
-    edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
-    print(f"idd_ua = {plateau(time, current, edges, time[-1]) * 1e6:.4f}")
+    time, current, edges, _ = clocked("idd.txt")
+    print(f"idd_ua = {-plateau(time, current, edges, time[-1]) * 1e6:.4f}")
 
 
 def bench_loop():
     for phase in ("high", "low"):
         voltage_run = read_columns(run_file(f"loop_{phase}_v.txt"), 5)
         current_run = read_columns(run_file(f"loop_{phase}_i.txt"), 3)
+        if not np.array_equal(voltage_run[:, 0], current_run[:, 0]):
+            raise MeasureError("the two injections have different frequencies")
         loop = tian_loop_gain(voltage_run, current_run)
         margin, crossing = phase_margin(voltage_run[:, 0], loop)
         print(f"pm_deg = {margin:.3f}")
@@ -230,15 +258,15 @@ def bench_loop():
 
 def bench_noise():
     data = read_columns(run_file("noise.txt"), 2)
-    floor = noise_floor(data[:, 0], data[:, 1], 20e3, 100e3)
+    floor = noise_floor(data[:, 0], data[:, 1], 10e3, 300e3)
     print(f"floor_nv = {floor * 1e9:.3f}")
 
 
 def bench_dac():
     data = read_columns(run_file("dac.txt"), 2)
     gain_data = read_columns(run_file("dac_gain.txt"), 2)
-    gain = (gain_data[1, 1] - gain_data[0, 1]) / (gain_data[1, 0] - gain_data[0, 0])
-    figures = dac_figures(data[:, 0], data[:, 1], gain)
+    gain = (gain_data[-1, 1] - gain_data[0, 1]) / (gain_data[-1, 0] - gain_data[0, 0])
+    figures = dac_figures(np.rint(data[:, 0]).astype(int), data[:, 1], gain)
     print(f"step_uv = {figures['step_pos'] * 1e6:.4f}")
     print(f"step_uv = {figures['step_neg'] * 1e6:.4f}")
     print(f"range_uv = {figures['range_pos'] * 1e6:.3f}")

@@ -1,17 +1,23 @@
 * ledger-null class-AB output stage with Monticelli floating control
-.subckt ln_output VDD VSS GP GN OUT XP XN PB NB
+.subckt ln_output VDD VSS GP GN OUT XP XN PB NB GL GNL
 
 * OUTPUT PAIR
-* The PMOS is wide enough to stay saturated at VSD = 0.1 V while sourcing
-* 160 uA into the network at ss_cold.
-XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=0.5 nf=24 AD=34.8 AS=37.7 PD=247 PS=268 ; 6x MPD1, 30 uA quiescent
+* The PMOS is held to W/L = 120 so that its quiescent VSG at ff_hot leaves
+* room for the top stack of stage 1; a 240/0.5 device sat 0.18 V below VDD
+* there and crushed the PMOS cascodes. It leaves saturation near
+* OUT = VDD - 0.1 V at ss_cold, where the gain of stage 1 carries the loop.
+XMOP OUT GP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=240 L=2 nf=24 AD=34.8 AS=37.7 PD=247 PS=268 ; 6x MPD1, 30 uA quiescent
 XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=8 AD=6.96 AS=8.7 PD=50.3 PS=62.9 ; 6x MND1
 
 * FLOATING CONTROL
 * The PMOS half of each translinear loop is pfet_01v8_lvt, because two
 * pfet_01v8 gate drops do not fit 1.62 V at ss_cold.
-XMPF GN VBPAB GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; matches MPD2, 5 uA
-XMNF GP VBNAB GN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; matches MND2, 5 uA
+XMPF GN VBPAB GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; half of MPD2 at half its current
+XMNF GP VBNAB GN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; half of MND2 at half its current
+
+* replica for the mirror branch of stage 1
+XMPFR GNL VBPAB GL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XMNFR GL VBNAB GNL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * NMOS LOOP REFERENCE
 XMPS VBNAB PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 nf=2 AD=2.9 AS=5.8 PD=20.6 PS=41.2 ; 5 uA, 1x the PB diode
@@ -21,13 +27,15 @@ XMND1 NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS
 * PMOS LOOP REFERENCE
 XMNS VBPAB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=4 nf=2 AD=2.9 AS=5.8 PD=20.6 PS=41.2 ; 5 uA, 1x the NB diode
 XMPD2 VBPAB VBPAB PX VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
-XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=0.5 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
+XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
 
 * CASCODED MILLER CAPS
 * Landed on XP and XN, the cascode side of the demodulator and of the top
-* switch set, so the compensation current is not chopped.
-XCCP XP OUT sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.3 pF
-XCCN XN OUT sky130_fd_pr__cap_mim_m3_1 W=40 L=40 ; 3.3 pF
+* switch set, so the compensation current is not chopped. Kept small, because
+* their current during a step must stay below the 5 uA of the cascode branches;
+* 3.3 pF each starved the PMOS cascode and set up a 6 MHz limit cycle.
+XCCP XP OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; 1.5 pF
+XCCN XN OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; 1.5 pF
 
 * WIRE ESTIMATES
 CW1 OUT VSS 20f

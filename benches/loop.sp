@@ -1,0 +1,83 @@
+* ledger-null loop: phase margin in each held chopper phase, Tian probe at OUT
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+
+* INPUT, LOAD
+Vin VIN 0 75m
+Rsrc VIN INP 50
+Rinn INN 0 0.5
+Cload OUTA 0 10p
+
+* CLOCK HELD, CODE 0
+Vclk CLKS 0 {vdd}
+Rclk CLKS CLK 100
+Vcode CODES 0 0
+Rsign CODES SIGN 100
+Rmag6 CODES MAG6 100
+Rmag5 CODES MAG5 100
+Rmag4 CODES MAG4 100
+Rmag3 CODES MAG3 100
+Rmag2 CODES MAG2 100
+Rmag1 CODES MAG1 100
+Rmag0 CODES MAG0 100
+
+* AMPLIFIER WITH THE LOOP OPENED AT OUT
+* The blocks of ln_amp, wired as in its file, with the probe between the
+* output stage (OUTA) and the feedback network (OUTF).
+XCORE INP INN OUTF A C TAIL D1 D2 PH1 PH2 0 ln_core
+CWA A 0 20f
+CWC C 0 20f
+CWT TAIL 0 15f
+CWD1 D1 0 10f
+CWD2 D2 0 10f
+CWO OUTF 0 30f
+XCLK VDD 0 CLK PH1 PH2 PD1 PD1_N PD2 PD2_N ln_clkgen
+XSTAGE1 VDD 0 TAIL D1 D2 PD1 PD2 PD1_N PD2_N PB NB CP CN GP GN XP XN GL GNL ln_stage1
+XOUT VDD 0 GP GN OUTA XP XN PB NB GL GNL ln_output
+XBIAS VDD 0 IREF NCAS PB NB CP CN ln_bias
+XDAC VDD 0 IREF NCAS SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
+
+* TIAN PROBE
+Vprobe OUTA OUTF dc 0 ac 0
+Iprobe 0 OUTF dc 0 ac 0
+
+.control
+set wr_singlescale
+
+* CLOCK HIGH
+alter Vprobe acmag = 1
+ac dec 20 10 1g
+let ar = real(v(outa))
+let ai = imag(v(outa))
+let br = real(v(outf))
+let bi = imag(v(outf))
+wrdata loop_high_v.txt ar ai br bi
+alter Vprobe acmag = 0
+alter Iprobe acmag = 1
+ac dec 20 10 1g
+let ir = real(i(vprobe))
+let ii = imag(i(vprobe))
+wrdata loop_high_i.txt ir ii
+
+* CLOCK LOW
+alter Vclk dc = 0
+alter Iprobe acmag = 0
+alter Vprobe acmag = 1
+ac dec 20 10 1g
+let ar = real(v(outa))
+let ai = imag(v(outa))
+let br = real(v(outf))
+let bi = imag(v(outf))
+wrdata loop_low_v.txt ar ai br bi
+alter Vprobe acmag = 0
+alter Iprobe acmag = 1
+ac dec 20 10 1g
+let ir = real(i(vprobe))
+let ii = imag(i(vprobe))
+wrdata loop_low_i.txt ir ii
+rusage
+.endc
+.end

@@ -1,0 +1,36 @@
+* ledger-null noise: input-referred floor in one held phase, an estimate
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+
+* INPUT, LOAD
+Vin VIN 0 dc 75m ac 1
+Rsrc VIN INP 50
+Rinn INN 0 0.5
+Cload OUT 0 10p
+
+* CLOCK AND CODE
+Vclk CLKS 0 {vdd}
+Rclk CLKS CLK 100
+Vcode CODES 0 0
+Rsign CODES SIGN 100
+Rmag6 CODES MAG6 100
+Rmag5 CODES MAG5 100
+Rmag4 CODES MAG4 100
+Rmag3 CODES MAG3 100
+Rmag2 CODES MAG2 100
+Rmag1 CODES MAG1 100
+Rmag0 CODES MAG0 100
+
+Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
+
+.control
+set wr_singlescale
+noise v(out) Vin dec 20 10 1meg
+setplot noise1
+wrdata noise.txt inoise_spectrum
+rusage
+.endc
+.end

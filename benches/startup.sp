@@ -1,0 +1,37 @@
+* ledger-null startup: 20 us supply ramp, clock running, 75 mV in
+.param tclk=15.625u
+* SUPPLIES
+Vdd VDD 0 pwl(0 0 20u {vdd})
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+
+* INPUT, LOAD
+Vin VIN 0 75m
+Rsrc VIN INP 50
+Rinn INN 0 0.5
+Cload OUT 0 10p
+
+* CLOCK AND CODE
+Vclku CLKU 0 pulse(0 1 {tclk/4} 5n 5n {tclk/2-5n} {tclk})
+Bclk CLKS 0 V = v(VDD) * v(CLKU)
+Rclk CLKS CLK 100
+Vcode CODES 0 0
+Rsign CODES SIGN 100
+Rmag6 CODES MAG6 100
+Rmag5 CODES MAG5 100
+Rmag4 CODES MAG4 100
+Rmag3 CODES MAG3 100
+Rmag2 CODES MAG2 100
+Rmag1 CODES MAG1 100
+Rmag0 CODES MAG0 100
+
+Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
+
+.control
+set wr_singlescale
+save v(out) v(clk) v(vin)
+tran 50n 300u 0 50n
+wrdata startup.txt v(out) v(clk) v(vin)
+rusage
+.endc
+.end

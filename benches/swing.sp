@@ -1,0 +1,37 @@
+* ledger-null swing: incremental gain at OUT = 0.1 V and VDD - 0.1 V
+.param tclk=15.625u
+.param t1={tclk/4+5*tclk} t2={t1+5*tclk} t3={t2+5*tclk} vhigh={(vdd-0.1)/10}
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+
+* INPUT, LOAD
+Vin VIN 0 pwl(0 9.5m {t1} 9.5m {t1+100n} 10.5m {t2} 10.5m {t2+1u} {vhigh-0.5m} {t3} {vhigh-0.5m} {t3+100n} {vhigh+0.5m})
+Rsrc VIN INP 50
+Rinn INN 0 0.5
+Cload OUT 0 10p
+
+* CLOCK AND CODE
+Vclk CLKS 0 pulse(0 {vdd} {tclk/4} 5n 5n {tclk/2-5n} {tclk})
+Rclk CLKS CLK 100
+Vcode CODES 0 0
+Rsign CODES SIGN 100
+Rmag6 CODES MAG6 100
+Rmag5 CODES MAG5 100
+Rmag4 CODES MAG4 100
+Rmag3 CODES MAG3 100
+Rmag2 CODES MAG2 100
+Rmag1 CODES MAG1 100
+Rmag0 CODES MAG0 100
+
+Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
+
+.control
+set wr_singlescale
+save v(out) v(clk) v(vin)
+tran 50n 318.75u 0 50n
+wrdata swing.txt v(out) v(clk) v(vin)
+rusage
+.endc
+.end
