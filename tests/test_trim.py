@@ -1,0 +1,226 @@
+import os
+import re
+import shutil
+from pathlib import Path
+
+import pytest
+
+import ln_trim
+import measure
+import tester
+from synthetic import Amplifier, FakeSession
+
+LSB = 2.44e-9
+ROOT = Path(__file__).resolve().parents[1]
+FIGURE = re.compile(r"^\s*([A-Za-z_]\w*)\s*=\s*(\S+)\s*$")
+
+
+def run_fake(tmp_path, amplifier, **options):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    session = FakeSession(tmp_path, amplifier, **options)
+    lines = []
+    status = ln_trim.run(tester.Tester(session, tmp_path / "header.spice", tmp_path / "cells.spice"), lines.append)
+    figures = {}
+    for line in lines:
+        match = FIGURE.match(line)
+        if match:
+            figures[match[1]] = float(match[2])
+    return status, lines, figures, session
+
+
+def in_use(amplifier, code):
+    return amplifier.input_offset(code, 1e-3, 1.8, 27.0)
+
+
+# KNOWN ANSWERS
+
+@pytest.mark.parametrize("offset", [88.2e-6, -61.7e-6, 143.9e-6, -117.3e-6, 3.1e-6, -1.9e-6])
+def test_trims_known_offset(tmp_path, offset):
+    amplifier = Amplifier(offset)
+    status, lines, figures, _ = run_fake(tmp_path, amplifier)
+    code = round(-offset / (LSB * 900))
+    assert status == 0, lines
+    assert figures["code"] == code
+    assert figures["offset_untrimmed_uv"] == pytest.approx(1e6 * abs(offset), abs=1e-3)
+    assert figures["offset_trimmed_uv"] == pytest.approx(1e6 * abs(in_use(amplifier, code)), abs=1e-3)
+    assert figures["offset_trimmed_uv"] <= 1e6 * LSB * 900 / 2
+    assert figures["offset_held_uv"] == pytest.approx(figures["offset_trimmed_uv"], abs=1e-3)
+    assert "cpu_s" in figures
+    assert not any(line.startswith("TRIM FAIL") for line in lines)
+
+
+def test_positive_codes_aim_at_tester_residue(tmp_path):
+    # Aiming at zero residue through 50 Ohm would give code 86 and 11 uV in use.
+    amplifier = Amplifier(-200e-6)
+    status, lines, figures, _ = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["code"] == 91
+    assert figures["offset_trimmed_uv"] == pytest.approx(1e6 * abs(in_use(amplifier, 91)), abs=1e-3)
+    assert any("code +91 residue" in line and "aim +11.102 uV" in line for line in lines)
+
+
+def test_negative_codes_use_balance_resistance(tmp_path):
+    amplifier = Amplifier(200e-6)
+    status, lines, figures, _ = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["code"] == -91
+    assert figures["offset_trimmed_uv"] == pytest.approx(1e6 * abs(in_use(amplifier, -91)), abs=1e-3)
+
+
+@pytest.mark.parametrize("offset, end", [(400e-6, -127), (-400e-6, 127)])
+def test_offset_beyond_range_fails_at_end_code(tmp_path, offset, end):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(offset))
+    assert status == 1
+    assert figures["code"] == end
+    assert figures["offset_trimmed_uv"] > 100
+    assert set(figures) == {"offset_untrimmed_uv", "offset_trimmed_uv", "offset_held_uv", "code", "cpu_s"}
+    assert lines[-1].startswith("TRIM FAIL:") and "beyond the trim range" in lines[-1]
+
+
+# WORST OF THE HELD CONDITIONS
+
+@pytest.mark.parametrize("drift, worst", [
+    ({(1.62, 0.0): 9e-6, (1.98, 100.0): -4e-6}, (1.62, 0.0)),
+    ({(1.62, 0.0): 4e-6, (1.98, 100.0): -9e-6}, (1.98, 100.0)),
+])
+def test_held_offset_is_the_largest(tmp_path, drift, worst):
+    amplifier = Amplifier(87.84e-6, drift=drift)
+    status, lines, figures, _ = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    expected = abs(amplifier.input_offset(-40, 1e-3, *worst))
+    assert figures["offset_held_uv"] == pytest.approx(1e6 * expected, abs=1e-3)
+    assert f"largest held offset at {worst[0]:g} V, {worst[1]:g} C" in lines
+
+
+# ONE STEP AFTER VERIFICATION
+
+@pytest.mark.parametrize("error, kept", [(3.0e-6, -41), (1.5e-6, -40)])
+def test_verification_moves_one_step_and_keeps_the_better(tmp_path, error, kept):
+    amplifier = Amplifier(40 * LSB * 900, code_error={-40: error})
+    status, lines, figures, session = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["code"] == kept
+    assert session.runs == 9
+
+
+def test_verification_moves_only_once(tmp_path):
+    amplifier = Amplifier(40 * LSB * 900, code_error={-40: 8e-6, -41: 8e-6, -42: 8e-6})
+    status, lines, figures, session = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["code"] == -41
+    assert session.runs == 9
+
+
+def test_no_move_within_half_step(tmp_path):
+    amplifier = Amplifier(40 * LSB * 900, code_error={-40: 1.0e-6})
+    status, lines, figures, session = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["code"] == -40
+    assert session.runs == 8
+
+
+# SEQUENCE
+
+def test_code_convention(tmp_path):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    session = FakeSession(tmp_path, Amplifier(0.0))
+    bench = tester.Tester(session, tmp_path / "header.spice", tmp_path / "cells.spice")
+    bench.set_code(-5)
+    assert session.code == -5
+    assert session.commands[-8:] == ["alter vsign 1", "alter vmag6 0", "alter vmag5 0", "alter vmag4 0", "alter vmag3 0",
+                                     "alter vmag2 1", "alter vmag1 0", "alter vmag0 1"]
+    bench.set_code(70)
+    assert session.code == 70 and session.levels["sign"] == 0
+
+
+def test_held_conditions_at_shunt_resistance(tmp_path):
+    status, lines, figures, session = run_fake(tmp_path, Amplifier(50e-6))
+    assert status == 0, lines
+    commands = session.commands
+    shunt = commands.index("alter rsource 0.001")
+    assert [line for line in commands[shunt:] if line.startswith(("alter vdd", "option temp"))] == [
+        "alter vdd 1.62", "option temp=0", "option temp=100", "alter vdd 1.98", "option temp=0", "option temp=100"]
+    assert not any(line.startswith("alter rsource") for line in commands[shunt + 1:])
+
+
+# FAILURES
+
+@pytest.mark.parametrize("fault, run, message", [
+    ("garbled", 1, "is garbled"),
+    ("garbled", 5, "is garbled"),
+    ("missing", 2, "exceeds the maximum step"),
+    ("truncated", 3, "outside the data"),
+    ("no_file", 1, "wrote no plateau_001.txt"),
+    ("error", 4, "Timestep too small"),
+])
+def test_bad_ngspice_output_fails(tmp_path, fault, run, message):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(88.2e-6), fault=fault, fault_run=run)
+    assert status == 1
+    assert figures == {}
+    assert lines[-1].startswith("TRIM FAIL:") and message in lines[-1]
+
+
+def test_temperature_ignored_by_models_fails(tmp_path):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(88.2e-6), follows_temperature=False)
+    assert status == 1
+    assert figures == {}
+    assert "did not follow the temperature" in lines[-1]
+
+
+def test_reversed_dac_fails(tmp_path):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(88.2e-6, dac_polarity=-1))
+    assert status == 1
+    assert figures == {}
+    assert "wrong sign" in lines[-1]
+
+
+def test_dead_amplifier_fails(tmp_path):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(88.2e-6, gain=0.0))
+    assert status == 1
+    assert figures == {}
+    assert "gain" in lines[-1]
+
+
+# REPEATABILITY ON THE AMPLIFIER
+
+def cells_netlist(folder):
+    """The file named by LEDGER_CELLS, or every SPICE file in cells/ joined into one."""
+    source = Path(os.environ.get("LEDGER_CELLS", ROOT / "cells"))
+    if source.is_dir():
+        parts = sorted(source.glob("*.spice"))
+        text = "\n".join(part.read_text() for part in parts)
+    elif source.is_file():
+        text = source.read_text()
+    else:
+        pytest.fail(f"cells {source} are missing")
+    if not re.search(r"^\s*\.subckt\s+ln_amp\s", text, re.M | re.I):
+        pytest.fail(f"no ln_amp subcircuit in {source}")
+    netlist = folder / "cells.spice"
+    netlist.write_text(text)
+    return netlist
+
+
+@pytest.mark.spice
+def test_plateau_repeats_on_the_amplifier(tmp_path):
+    if shutil.which("ngspice") is None:
+        pytest.fail("ngspice is not on the PATH")
+    netlist = cells_netlist(tmp_path)
+    header = tester.kit_header(tmp_path / "header.spice")
+
+    # Shifting the window by one whole period also moves every time point of the run.
+    levels = []
+    for shift in (0, 1):
+        workdir = tmp_path / f"shift_{shift}"
+        workdir.mkdir()
+        schedule = tester.Schedule(settle_first=tester.Schedule().settle_first + shift)
+        bench = tester.Tester(tester.NgspiceSession(workdir), header, netlist, schedule)
+        bench.set_source(50.0)
+        bench.set_code(0)
+        levels.append(bench.plateaus(1)[0])
+        bench.close()
+
+    for level in levels:
+        assert 0.14 < level < 0.16, f"plateau {level:.6f} V is not 10 times 15 mV"
+    assert abs(levels[1] - levels[0]) / measure.GAIN_NOMINAL < 0.45e-6, levels
