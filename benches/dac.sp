@@ -39,7 +39,8 @@ Rmag0 MAGS0 MAG0 100
 Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 
 * Steps are 23 uV at OUT, so the DC solutions are converged far below them.
-.option reltol=1e-7 vntol=1e-10 abstol=1e-15
+* Every point falls back to gmin stepping, and KLU saves a quarter of the time.
+.option klu reltol=1e-6 vntol=1e-9
 
 .control
 set wr_singlescale
