@@ -37,8 +37,8 @@ CWO OUTF 0 30f
 XCLK VDD 0 CLK PH1 PH2 PD1 PD1_N PD2 PD2_N ln_clkgen
 XSTAGE1 VDD 0 TAIL D1 D2 PD1 PD2 PD1_N PD2_N PB NB CP CN GP GN XP XN GL GNL ln_stage1
 XOUT VDD 0 GP GN OUTA XP XN PB NB GL GNL ln_output
-XBIAS VDD 0 IREF NCAS PB NB CP CN ln_bias
-XDAC VDD 0 IREF NCAS SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
+XBIAS VDD 0 IREF NREF PB NB CP CN ln_bias
+XDAC VDD 0 NREF IREF SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
 
 * TIAN PROBE
 Vprobe OUTA OUTF dc 0 ac 0

@@ -1,0 +1,180 @@
+Design review
+=============
+
+The plan was reviewed before any design work, and a second review of the
+plan followed. This table keeps each failing case that held, its severity,
+what was done, and the test or run that covers it. Figures are from
+schematic simulations of the first-cut transistors (kind models, no layout
+yet). Rows whose covering part is not built yet say so; they are listed in
+signoff/pending.
+
+Review of the plan
+------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 1
+     - Monticelli control in pfet_01v8 has no quiescent point at ss_cold
+       (floating PMOS gate at -0.5 V).
+     - blocks function, swing, gain, loop
+     - The PMOS half of the translinear loop (output PMOS, floating PMOS,
+       reference diodes) is pfet_01v8_lvt. Each loop stays in one device
+       type.
+     - Rows function, swing and phase_margin at ss_cold; the held-phase step
+       runs of doc/failures.rst at every corner. The operating-point table
+       that the plan asked for in ln_output's comments is not written yet.
+   * - 2
+     - An output criterion of 160 uA at VDD - 0.1 V admits a triode output
+       PMOS and 1 to 6 % of incremental gain error.
+     - blocks swing
+     - Not taken as planned. A PMOS saturated at VSD = 0.1 V and 160 uA at
+       ss_cold sits 0.18 V below VDD at ff_hot and crushes the first
+       stage's top stack (doc/failures.rst). The PMOS is 240/2; at ss_cold
+       it leaves saturation near VDD - 0.1 V and the first stage carries the
+       loop.
+     - Row swing at ss_cold (met, 0.27 % worst end); loop bench at 10 and
+       150 mV in at each corner, recorded in doc/failures.rst. Open-loop
+       gain is 75 to 94 dB, short of the 90 dB target at some output levels.
+   * - 3
+     - A 60 dB first stage gives 0.51 % of gain error against 0.5 %.
+     - blocks gain_error at 3 sigma
+     - First stage lengthened and run at 5 uA a branch. It reaches about
+       75 dB at tt, not 80 dB.
+     - Row gain_error, 8 seeds at every corner.
+   * - 4
+     - A demodulator on non-overlapping phases opens the cascode branches at
+       every edge and moves the offset by 25 to 56 uV.
+     - blocks offset_held
+     - The demodulator and top switches run on PD1 and PD2, which overlap by
+       1.6 to 3.8 ns with both edges inside the 21 to 41 ns dead time of PH1
+       and PH2.
+     - Trim rows; the clock generator's block bench at every corner. The run
+       with the demodulator timing moved by plus and minus 10 ns is not done
+       yet and is listed.
+   * - 5
+     - An nfet top switch at VDD - 0.17 V does not conduct.
+     - blocks a block
+     - pfet top switches on PD1_N and PD2_N from the demodulator's own
+       driver stage (edges within 0.22 ns).
+     - Rows function and phase_margin; the clock generator's block bench.
+   * - 6
+     - The held-offset budget did not add up (41 to 49 uV against 40).
+     - degrades offset_held
+     - Cascoded DAC mirror (0.16 % drift worst under mismatch), reltol 1e-4
+       with a 20 ns step, every extreme budgeted.
+     - Row offset_held; the plateau repeatability test.
+   * - 7
+     - Trim step at ss_cold up to 3.02 uV with the bias generator's 10 %.
+     - degrades trim_step
+     - The DAC reference is IREF through one cascoded 1:16 mirror of the
+       same unit as IREF's own reference stack.
+     - Row trim_step, 8 seeds at every corner.
+   * - 8
+     - The model's trim term had no resistance.
+     - blocks model_agreement
+     - The model is not built yet; its description in signoff/pending
+       carries the rule (Rb + Rs and R1 || R2 from the same corner).
+     - Row model_agreement, later.
+   * - 9
+     - Agreement at code zero holds by construction.
+     - measurement proves nothing
+     - As 8: three nonzero codes, one negative, when the model lands.
+     - Row model_agreement, later.
+   * - 10
+     - MOS ladder terminations cannot sit at equal potential, and small
+       weak-inversion units were non-monotonic.
+     - blocks trim_monotonic
+     - A series MOS ladder of 250 um2 pfet_01v8 units still split unevenly in
+       the kit's model (carry steps of -0.78 LSB at tt and -1.71 LSB at
+       ff_hot with ideal terminations), so the DAC is a binary array of 255
+       identical cascoded 20 um2 units with bit and sign steering. This
+       departs from the specification's MOS ladder and is listed in
+       signoff/pending.
+     - Rows trim_step, trim_range and trim_monotonic, 8 seeds at every
+       corner, on ln_amp with CLK held.
+   * - 11
+     - Start-up on instantaneous OUT never settles within 1 %.
+     - measurement wrong
+     - OUT is averaged over each clock period.
+     - Row startup.
+   * - 12
+     - A cascoded tail drops out at ss_cold with 152 mV in.
+     - degrades swing and gain
+     - One long-L tail device.
+     - Row gain at ss_cold (150 mV in) and row swing at ss_cold (152 mV in).
+   * - 13
+     - A TRIM_LOAD strobe shorter than a period is missed.
+     - logic wrong
+     - The logic is not built yet; its description in signoff/pending
+       carries the port rule.
+     - Row logic_bench, later.
+   * - 14
+     - reltol 1e-3 moves the intercept by 3.5 uV.
+     - measurement wrong
+     - reltol 1e-4 in [spice]; the trim transients step at 20 ns, because
+       50 ns moved the intercept by 0.9 uV.
+     - The repeatability test (tests/test_measure.py, marker spice).
+   * - 15
+     - A bench written as .tran 1n costs 45 s a period.
+     - CI time
+     - Every deck sets tstep and maxstep (50 ns for the clocked benches,
+       20 ns in the trim) and prints cpu_s.
+     - cpu_s of every bench; the CI time in the README.
+
+Second review of the plan
+-------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 16
+     - CLK duty error turns the chopped pair offset back into DC: 1 % of
+       duty error gives 30 uV at 3 sigma.
+     - degrades offset_trimmed and offset_held in use
+     - The CLK pin must have high and low times equal within 10 ns (about
+       1 uV at 3 sigma). The clock generator does not divide, so the term
+       stays and is budgeted.
+     - Not yet run: the offset bench with the duty moved by 10 ns in each
+       direction is listed in signoff/pending.
+   * - 17
+     - The TRIM_LOAD timing lets a legal strobe capture a changing code.
+     - logic wrong
+     - The logic is not built yet. Its description in signoff/pending
+       requires TRIM stable for 6 periods after the rise, capture once on the
+       third consecutive synchronised high, rejection promised only below 2
+       periods, and a bench that sweeps the strobe phase.
+     - Row logic_bench, later.
+   * - 18
+     - INN carries R1's current, so its wiring resistance adds to R1 (12.5 Ohm
+       gives 1.1 % of gain error).
+     - blocks gain_error in use
+     - INN allows at most 0.5 Ohm to the shunt (port table), and every bench
+       returns INN through 0.5 Ohm.
+     - Rows function, gain_error and swing; the trim bench.
+   * - 19
+     - Held-code offset checked at one extreme at a time.
+     - degrades offset_held
+     - The trim holds the code at the four combinations of 1.62 or 1.98 V
+       with 0 or 100 C and reports the worst.
+     - Row offset_held.
+   * - 20
+     - A positive code trimmed through 50 Ohm loses code x 2.44 nA x 50 Ohm
+       (7.9 uV at code +65) on a milliohm shunt.
+     - degrades offset_trimmed in use
+     - For positive codes the trim aims for and verifies a residue of
+       +code x Ilsb x 50 Ohm, and the trimmed and held offsets are read with
+       1 mOhm of source resistance.
+     - Row offset_trimmed; tests/test_trim.py (the 50/950 aim).
