@@ -1,6 +1,12 @@
 * ledger-null class-AB output stage with Monticelli floating control
 .subckt ln_output VDD VSS GP GN OUT XP XN PB NB GL GNL
 
+* OPERATING POINTS, HELD PHASE, OUT AT 0.1 / 0.75 / 1.5 V
+* corner    XMOP uA          XMON uA          VDD-GP V            GN V
+* tt        36 / 90 / 164    26 / 15 / 14     0.55 / 0.63 / 0.71  0.62 / 0.59 / 0.58
+* ss_cold   28 / 87 / 162    18 / 10 / 10     0.66 / 0.75 / 0.86  0.64 / 0.61 / 0.60
+* ff_hot    44 / 91 / 160    35 / 19 / 17     0.36 / 0.44 / 0.51  0.58 / 0.53 / 0.52
+
 * OUTPUT PAIR
 * The PMOS is held to W/L = 120 so that its quiescent VSG at ff_hot leaves
 * room for the top stack of stage 1; a 240/0.5 device sat 0.18 V below VDD

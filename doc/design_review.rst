@@ -28,8 +28,9 @@ Review of the plan
        reference diodes) is pfet_01v8_lvt. Each loop stays in one device
        type.
      - Rows function, swing and phase_margin at ss_cold; the held-phase step
-       runs of doc/failures.rst at every corner. The operating-point table
-       that the plan asked for in ln_output's comments is not written yet.
+       runs of doc/failures.rst at every corner; the operating-point table
+       at the head of ln_output's file (held phase, 10, 75 and 150 mV in, at
+       every corner).
    * - 2
      - An output criterion of 160 uA at VDD - 0.1 V admits a triode output
        PMOS and 1 to 6 % of incremental gain error.

@@ -93,3 +93,51 @@ only 0.22 to 0.41 ns, too short for switches that turn on above about 1 V.
 Each PD phase is now released only after the other side's complement has
 switched, through a long-L inverter (L = 3 um), which gives 1.6 to 3.8 ns
 over the corners.
+
+Amplifier stuck off after a supply ramp
+---------------------------------------
+
+With the DAC's reference stack cascoded from a separate NCAS branch, the
+startup bench left OUT at 0 V at every corner: at VDD = 0 the cascodes were
+off, IREF had no path, and the bench's ideal 5 uA source drove the IREF node
+to over a kilovolt, which held the bias mirrors in a dead state. The
+reference is now a diode-connected cascode stack, so IREF has a path from the
+moment current arrives, and the IREF pin itself is the cascode gate of the
+DAC mirror. OUT settles within 1 % by 19.5 us at tt.
+
+MOS ladder dividing unevenly
+----------------------------
+
+A series pfet_01v8 MOS ladder of 250 um2 units (W = 12.5 um, L = 20 um) with
+ideal terminations gave carry steps of -0.78 LSB at the MSB at tt and
+-1.71 LSB at ff_hot, non-monotonic at nominal. In weak inversion the kit's
+model does not split current between series devices as a ladder needs. The
+DAC is a binary array of identical cascoded units instead; see the DAC row
+of doc/design_review.rst. On the way, an uncascoded PMOS diode let the DAC
+current drift by 0.37 % (its VSD follows VDD while the array's follows
+ground), a single W = 2 um, L = 20 um mirror unit (0.6 % sigma) drifted by up
+to 0.32 % at ff_hot under mismatch, and the models stop at L = 20 um, so
+mirror units are two devices in series.
+
+Held-code offset at ff_hot
+--------------------------
+
+The first whole sign-off run gave offset_held of up to 50.7 uV at ff_hot
+(three of six seeds above 40 uV), always at 1.98 V and 100 C. The drift came
+from the part of the first stage after the demodulator: at 100 C the PMOS
+cascode sources (SP1, XP) differed by 2 mV and the folding nodes by 0.7 mV,
+and those differences reach OUT through the output conductance of the top
+sources, the sinks and the pair, the same in both phases. Longer sinks
+(L = 8 um), NMOS cascodes (L = 4 um), top sources (L = 4 um) and PMOS
+cascodes (L = 4 um) cut the nominal held-phase drift from 27 to 100 C at ff
+from 30 to 16 uV, and the worst of six seeds to 27.0 uV. Longer demodulator
+and top switches, tried first against leakage, moved nothing.
+
+Slow DC sweep of the DAC bench
+------------------------------
+
+Every point of the dac bench's code sweep falls back to gmin stepping, so a
+sample takes about 100 to 250 CPU seconds. Newton fails from the previous
+point only when the DAC is in the circuit; tighter or looser tolerances,
+more iterations and rshunt did not change that. KLU saves about a quarter.
+The cause inside the DAC is not found yet.
