@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings clean
+.PHONY: all test amp signoff blocks crossings duty clean
 
 all: test
 
@@ -28,3 +28,7 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
+duty:
+	for skew in -156 -10 0 10 156; do python3 scripts/clock_duty.py $$skew; done

@@ -145,11 +145,11 @@ Second review of the plan
      - CLK duty error turns the chopped pair offset back into DC: 1 % of
        duty error gives 30 uV at 3 sigma.
      - degrades offset_trimmed and offset_held in use
-     - The CLK pin must have high and low times equal within 10 ns (about
-       1 uV at 3 sigma). The clock generator does not divide, so the term
-       stays and is budgeted.
-     - Not yet run: the offset bench with the duty moved by 10 ns in each
-       direction is listed in signoff/pending.
+     - The CLK pin must have high and low times equal within 10 ns (README
+       port table). The clock generator does not divide, so the term stays,
+       with 2 uV for it in both offset budgets.
+     - make duty, recorded in doc/records.rst: 10 ns moves the offset by at
+       most 1.6 uV over five seeds at tt, 1 % of the period by up to 25 uV.
    * - 17
      - The TRIM_LOAD timing lets a legal strobe capture a changing code.
      - logic wrong

@@ -1,0 +1,53 @@
+Records of runs outside CI
+==========================
+
+These runs are make targets, kept out of CI for their length or because no
+locked row judges them. Every figure here is from the schematic.
+
+Supply and temperature crossings
+--------------------------------
+
+`make crossings` (scripts/crossings.tcl) runs the func and loop benches at
+the crossings of 1.62 or 1.98 V with 0 or 100 C that the corners do not
+cover. One run, on the cells of the commit that added this record:
+
+======== ======== ======= =============== =============
+corner   VDD (V)  T (C)   func error (%)  margin (deg)
+======== ======== ======= =============== =============
+ss_cold  1.62     0       0.045           82.8
+ss_cold  1.98     0       0.040           82.8
+ss_cold  1.62     100     0.048           82.6
+tt       1.62     0       0.052           81.7
+tt       1.98     100     0.060           81.5
+ff_hot   1.62     100     0.127           79.9
+ff_hot   1.98     0       0.059           80.1
+ff_hot   1.62     0       0.063           80.3
+======== ======== ======= =============== =============
+
+The crossing of passives against transistors was not run (signoff's corners
+tie the resistor and capacitor corner to the process), and is listed in
+signoff/pending.
+
+CLK duty cycle
+--------------
+
+`make duty` (scripts/clock_duty.py) takes the code-0 intercept at tt, 27 C,
+1.8 V through 50 Ohm, with the CLK high time moved against the low time.
+It uses the trim's own ngspice driver and the kit's tt_mm section with the
+seed given, not signoff's header. One run each:
+
+====== ============ ============ ============ ============== ==============
+seed   -10 ns (uV)  0 ns (uV)    +10 ns (uV)  -156 ns (uV)   +156 ns (uV)
+====== ============ ============ ============ ============== ==============
+1      +6.86        +7.43        +8.05
+2      +0.81        +1.24        +1.64
+3      +12.07       +10.45       +8.96        +35.26         -14.31
+4      +2.32        +2.52        +2.73
+5      -0.27        -1.51        -2.75
+====== ============ ============ ============ ============== ==============
+
+A 10 ns difference between the high and low times moves the offset by at
+most 1.6 uV in these seeds, and 1 % of the period (156 ns) by up to 25 uV.
+The CLK pin therefore requires high and low times equal within 10 ns, and a
+2 uV line for it belongs in both offset budgets. The trim is taken with the
+same clock as the part sees in use, so only a duty change after trim counts.
