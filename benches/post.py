@@ -7,12 +7,11 @@ import sys
 
 import numpy as np
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
+from measure import MeasureError, window_average  # noqa: E402
+
 PERIOD_COUNT = 2          # whole periods averaged once settled
 GAIN_NOMINAL = 10.0
-
-
-class MeasureError(Exception):
-    pass
 
 
 # READING
@@ -61,16 +60,6 @@ def rising_edges(time, clock, level):
     t0, t1 = time[index], time[index + 1]
     c0, c1 = clock[index], clock[index + 1]
     return t0 + (level - c0) * (t1 - t0) / (c1 - c0)
-
-
-def window_average(time, value, start, end):
-    """Trapezoidal mean of value over [start, end], ends interpolated."""
-    if start < time[0] or end > time[-1] or end <= start:
-        raise MeasureError(f"window {start:.4g} to {end:.4g} s lies outside the data")
-    inside = (time > start) & (time < end)
-    t = np.concatenate(([start], time[inside], [end]))
-    v = np.concatenate(([np.interp(start, time, value)], value[inside], [np.interp(end, time, value)]))
-    return float(np.sum((v[1:] + v[:-1]) * np.diff(t)) / 2 / (end - start))
 
 
 def period_averages(time, value, edges):
