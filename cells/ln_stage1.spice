@@ -28,7 +28,7 @@ XMC2 GN CN XN  VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 P
 * reference diode, so that the mirror's diode node GL sits where the loop
 * holds GP. Any difference between SP1 and XP reaches OUT unchopped through
 * their output conductance, so they are long.
-XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 5 uA, the W/L of the MPD1 unit so GL sits near GP, long for output resistance
+XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 5 uA, the W/L of the MPD1 unit
 XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103
 
 * TOP SWITCH SET

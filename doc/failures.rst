@@ -141,3 +141,12 @@ sample takes about 100 to 250 CPU seconds. Newton fails from the previous
 point only when the DAC is in the circuit; tighter or looser tolerances,
 more iterations and rshunt did not change that. KLU saves about a quarter.
 The cause inside the DAC is not found yet.
+
+Planted fault out of date
+-------------------------
+
+The first CI run on a clean clone ended SIGNOFF FAIL in the faults check:
+the demodulator patch no longer applied, because the demodulator switches
+had been resized after the patch was written. The patch was made again from
+the current cell and applied to a copy, where function_tt fails with OUT
+138 % off.

@@ -53,7 +53,36 @@ yet, and the model and the trim control logic are not built.
 
 ## Results
 
-RESULTS_TABLE
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 9464267,
+all from schematic simulation of the transistor-level cells with estimated
+wire loads (the core is not drawn, so no figure is from an extracted layout).
+Worst means the worst over the corners tt, ss_cold and ff_hot and over the
+mismatch seeds that the row asks for. Later commits changed no circuit but a
+comment.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_tt | at most 1 % | 0.050 % | tt | met |
+| function | at most 1 % | 0.123 % | ff_hot | met |
+| startup | at most 200 us | 19.5 us | tt | met |
+| phase_margin | at least 55 deg | 79.5 deg | ff_hot | met (core not extracted) |
+| offset_trimmed | at most 10 uV | 1.12 uV | ss_cold, seed 1 | met (core not extracted) |
+| offset_held | at most 40 uV | 27.0 uV | ff_hot, seed 5 | met |
+| offset_held_stretch | at most 20 uV | 27.0 uV | ff_hot, seed 5 | missed (stretch) |
+| offset_untrimmed | reported | 0.40 to 11.4 uV | 18 samples | reported |
+| trim_step | 1.6 to 3 uV | 1.95 to 2.61 uV | ff_hot | met |
+| trim_range | at least 200 uV | 248 uV | ff_hot, seed 2 | met |
+| trim_monotonic | at least 0 uV | 1.09 uV | ff_hot, seed 8 | met |
+| gain_error | at most 0.5 % | 0.170 % | ff_hot, seed 8 | met |
+| swing | at most 1 % | 0.136 % | ss_cold | met |
+| supply_current | at most 280 uA | 79.9 uA | tt | met |
+| noise | at most 30 nV/rtHz | 36.1 nV/rtHz | ff_hot | missed (stretch, an estimate from .noise) |
+| model_agreement | at most 4 uV | | | not built |
+| logic_bench, logic_reset | 0 | | | not built |
+| flow_setup, flow_hold, flow_routed | 0 | | | not built |
+
+The run ended SIGNOFF OPEN once the planted fault's patch had been brought up
+to date (see doc/failures.rst); every open item is in signoff/pending.
 
 ## Sign-off
 
@@ -78,7 +107,10 @@ sign-off alone, `make blocks` the block benches of the clock generator and
 the DAC, and `make crossings` the shortest benches at the supply and
 temperature crossings outside CI.
 
-CI_TIME
+The whole CI run took 1554 s (26 minutes) on 8 cores. The longest single
+runs are a trim sample (about 350 CPU seconds, 53 clock periods in one
+ngspice session) and a dac sample (about 100 to 250 CPU seconds, because
+every point of its code sweep falls back to gmin stepping).
 
 ## Layout of the repository
 
