@@ -40,14 +40,15 @@ Review of the plan
        stage's top stack (doc/failures.rst). The PMOS is 240/2; at ss_cold
        it leaves saturation near VDD - 0.1 V and the first stage carries the
        loop.
-     - Row swing at ss_cold (met, 0.27 % worst end); loop bench at 10 and
-       150 mV in at each corner, recorded in doc/failures.rst. Open-loop
-       gain is 75 to 94 dB, short of the 90 dB target at some output levels.
+     - Row swing at ss_cold (met, 0.136 % worst end). A Tian probe in the
+       held phase at 10 and 150 mV in gave a loop gain of 59 to 82 dB over
+       the corners, so the open-loop gain falls short of 90 dB at some
+       output levels (listed as stage1_gain in signoff/pending).
    * - 3
      - A 60 dB first stage gives 0.51 % of gain error against 0.5 %.
      - blocks gain_error at 3 sigma
      - First stage lengthened and run at 5 uA a branch. It reaches about
-       75 dB at tt, not 80 dB.
+       75 dB at tt, not 80 dB at every corner (listed).
      - Row gain_error, 8 seeds at every corner.
    * - 4
      - A demodulator on non-overlapping phases opens the cascode branches at
