@@ -53,12 +53,12 @@ yet, and the model and the trim control logic are not built.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 9464267,
-all from schematic simulation of the transistor-level cells with estimated
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 82aafcc
+(the same figures as the run of commit 9464267 before it), all from schematic
+simulation of the transistor-level cells with estimated
 wire loads (the core is not drawn, so no figure is from an extracted layout).
 Worst means the worst over the corners tt, ss_cold and ff_hot and over the
-mismatch seeds that the row asks for. Later commits changed no circuit but a
-comment.
+mismatch seeds that the row asks for. Later commits changed documents only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -81,8 +81,8 @@ comment.
 | logic_bench, logic_reset | 0 | | | not built |
 | flow_setup, flow_hold, flow_routed | 0 | | | not built |
 
-The run ended SIGNOFF OPEN once the planted fault's patch had been brought up
-to date (see doc/failures.rst); every open item is in signoff/pending.
+That run ended SIGNOFF OPEN: the planted fault was caught, and every open
+item is in signoff/pending.
 
 ## Sign-off
 
@@ -107,7 +107,8 @@ sign-off alone, `make blocks` the block benches of the clock generator and
 the DAC, and `make crossings` the shortest benches at the supply and
 temperature crossings outside CI.
 
-The whole CI run took 1554 s (26 minutes) on 8 cores. The longest single
+The whole CI run took 1799 s (30 minutes) on 8 cores, with the unit tests
+taking 86 s of it. The longest single
 runs are a trim sample (about 350 CPU seconds, 53 clock periods in one
 ngspice session) and a dac sample (about 100 to 250 CPU seconds, because
 every point of its code sweep falls back to gmin stepping).
