@@ -37,11 +37,7 @@ def main():
     with open(netlist, "w") as out:
         for cell in CELLS:
             out.write(open(os.path.join("cells", f"{cell}.spice")).read() + "\n")
-    header = os.path.join(work, "header.spice")
-    library = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
-    with open(header, "w") as out:
-        out.write(f".param MC_MM_SWITCH=1\n.lib \"{library}\" {args.corner}_mm\n"
-                  f".option seed={args.seed} reltol=1e-4\n.temp 27\n.param vdd=1.8\n")
+    header = tester.kit_header(os.path.join(work, "header.spice"), corner=args.corner, seed=args.seed, mismatch=True)
 
     session = tester.NgspiceSession(work)
     bench = tester.Tester(session, header, netlist, temp=27)

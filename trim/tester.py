@@ -135,12 +135,14 @@ def fixture_deck(header, netlist, schedule):
         high_time=f"{schedule.period / 2 - EDGE:.12g}", period=f"{schedule.period:.12g}", code_bits="\n".join(bits))
 
 
-def kit_header(path, corner="tt", temp=27, vdd=1.8, seed=1):
-    """Model header for runs outside signoff."""
+def kit_header(path, corner="tt", temp=27, vdd=1.8, seed=1, mismatch=False):
+    """Model header for runs outside signoff; with mismatch, the corner's _mm section and its seed."""
     library = Path(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/combined/sky130.lib.spice")
     if not library.is_file():
         raise TesterError(f"model library {library} is missing")
-    Path(path).write_text(f".lib \"{library}\" {corner}\n.option seed={seed} reltol=1e-4\n.temp {temp}\n.param vdd={vdd}\n")
+    switch = ".param MC_MM_SWITCH=1\n" if mismatch else ""
+    section = f"{corner}_mm" if mismatch else corner
+    Path(path).write_text(f"{switch}.lib \"{library}\" {section}\n.option seed={seed} reltol=1e-4\n.temp {temp}\n.param vdd={vdd}\n")
     return Path(path)
 
 
