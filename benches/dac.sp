@@ -36,6 +36,7 @@ Rmag2 MAGS2 MAG2 100
 Rmag1 MAGS1 MAG1 100
 Rmag0 MAGS0 MAG0 100
 
+.include ../cells/ln_amp.spice
 Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 
 * Steps are 23 uV at OUT, so the DC solutions are converged far below them.

@@ -25,6 +25,7 @@ Rmag2 CODES MAG2 100
 Rmag1 CODES MAG1 100
 Rmag0 CODES MAG0 100
 
+.include ../cells/ln_amp.spice
 Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 
 .control

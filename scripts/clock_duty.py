@@ -9,7 +9,7 @@ sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "trim"))
 import measure  # noqa: E402
 import tester  # noqa: E402
 
-CELLS = ["ln_amp", "ln_core", "ln_clkgen", "ln_stage1", "ln_output", "ln_bias", "ln_trimdac"]
+CELLS = ["ln_core", "ln_clkgen", "ln_stage1", "ln_output", "ln_bias", "ln_trimdac"]
 
 
 def skewed_fixture(skew):

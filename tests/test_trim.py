@@ -186,17 +186,17 @@ def test_dead_amplifier_fails(tmp_path):
 # REPEATABILITY ON THE AMPLIFIER
 
 def cells_netlist(folder):
-    """The file named by LEDGER_CELLS, or every SPICE file in cells/ joined into one."""
+    """The file named by LEDGER_CELLS, or the blocks in cells/ joined into one; the fixture includes the top itself."""
     source = Path(os.environ.get("LEDGER_CELLS", ROOT / "cells"))
     if source.is_dir():
-        parts = sorted(source.glob("*.spice"))
+        parts = sorted(part for part in source.glob("*.spice") if part.name != "ln_amp.spice")
         text = "\n".join(part.read_text() for part in parts)
     elif source.is_file():
         text = source.read_text()
     else:
         pytest.fail(f"cells {source} are missing")
-    if not re.search(r"^\s*\.subckt\s+ln_amp\s", text, re.M | re.I):
-        pytest.fail(f"no ln_amp subcircuit in {source}")
+    if not re.search(r"^\s*\.subckt\s+ln_core\s", text, re.M | re.I):
+        pytest.fail(f"no ln_core subcircuit in {source}")
     netlist = folder / "cells.spice"
     netlist.write_text(text)
     return netlist

@@ -1,6 +1,7 @@
 ledger-null production trim fixture
 .include "${header}"
 .include "${netlist}"
+.include "${amp}"
 
 * SUPPLIES
 Vdd VDD 0 {vdd}

@@ -9,6 +9,7 @@ from string import Template
 import measure
 
 FIXTURE = Path(__file__).with_name("fixture.spice")
+AMP = Path(__file__).resolve().parent.parent / "cells" / "ln_amp.spice"  # the top; the netlist holds its blocks
 CODE_PINS = ["SIGN"] + [f"MAG{bit}" for bit in range(6, -1, -1)]
 EDGE = 5e-9
 INPUT_DELAY = 100e-9  # after the first window
@@ -130,7 +131,7 @@ def fixture_deck(header, netlist, schedule):
         bits += [f"V{name} {pin}LEVEL 0 0", f"B{name} {pin}DRIVE 0 V = v(VDD)*v({pin}LEVEL)", f"R{name} {pin}DRIVE {pin} 100"]
     step_start = schedule.first_window()[1] + INPUT_DELAY
     return Template(FIXTURE.read_text()).substitute(
-        header=header, netlist=netlist, low=f"{measure.LOW_INPUT:.12g}", high=f"{measure.HIGH_INPUT:.12g}",
+        header=header, netlist=netlist, amp=AMP, low=f"{measure.LOW_INPUT:.12g}", high=f"{measure.HIGH_INPUT:.12g}",
         step_start=f"{step_start:.12g}", step_end=f"{step_start + INPUT_RAMP:.12g}", edge=f"{EDGE:.12g}",
         high_time=f"{schedule.period / 2 - EDGE:.12g}", period=f"{schedule.period:.12g}", code_bits="\n".join(bits))
 
