@@ -29,9 +29,9 @@ Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 
 .control
 set wr_singlescale
-save i(vdd) v(clk) v(vin)
+save i(vdd) v(clk) v(vin) v(out)
 tran 50n 93.75u 0 50n
-wrdata idd.txt i(vdd) v(clk) v(vin)
+wrdata idd.txt i(vdd) v(clk) v(vin) v(out)
 rusage
 .endc
 .end

@@ -8,10 +8,12 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
-from measure import MeasureError, window_average  # noqa: E402
+from measure import MeasureError, period_difference_rms, window_average  # noqa: E402
 
 PERIOD_COUNT = 2          # whole periods averaged once settled
 GAIN_NOMINAL = 10.0
+CYCLE_LIMIT = 1e-3        # V rms of OUT(t) - OUT(t - Tclk) in a settled window
+SETTLE_TOLERANCE = 0.01   # of the expected OUT
 
 
 # READING
@@ -66,12 +68,24 @@ def period_averages(time, value, edges):
     return [window_average(time, value, a, b) for a, b in zip(edges[:-1], edges[1:])]
 
 
-def plateau(time, value, edges, before, count=PERIOD_COUNT):
-    """Mean over the last count whole periods that end by time before."""
+def check_settled(time, value, start, stop, period, limit=CYCLE_LIMIT):
+    moving = period_difference_rms(time, value, start, stop, period)
+    if moving > limit:
+        raise MeasureError(f"OUT moves by {moving * 1e3:.3f} mV rms from one period to the next between "
+                           f"{start * 1e6:.2f} and {stop * 1e6:.2f} us: not settled, or a limit cycle")
+    return moving
+
+
+def plateau(time, value, edges, before, count=PERIOD_COUNT, out=None):
+    """Mean over the last count whole periods that end by time before.
+    OUT (value itself unless given) must not move from period to period there."""
     usable = [edge for edge in edges if edge <= before]
     if len(usable) < count + 1:
         raise MeasureError(f"fewer than {count} whole periods before {before:.4g} s")
-    return window_average(time, value, usable[-count - 1], usable[-1])
+    start, stop = usable[-count - 1], usable[-1]
+    period = (stop - start) / count
+    check_settled(time, value if out is None else out, start + period, stop, period)
+    return window_average(time, value, start, stop)
 
 
 def input_segments(time, level, tolerance=1e-9):
@@ -93,19 +107,52 @@ def plateaus(time, value, edges, level, count=PERIOD_COUNT):
             for step, end in input_segments(time, level)]
 
 
-def settle_time(time, value, edges, tolerance):
+def settle_time(time, value, edges, tolerance, expected):
     """Start of the first period from which every period mean stays within
-    tolerance (a fraction) of the last period's mean."""
+    tolerance (a fraction) of the last period's mean, which must itself lie
+    within tolerance of the expected OUT."""
     means = period_averages(time, value, edges)
     if len(means) < 3:
         raise MeasureError("fewer than three whole periods")
     final = means[-1]
+    if abs(final - expected) > tolerance * abs(expected):
+        raise MeasureError(f"OUT ends at {final:.5f} V, not within {100 * tolerance:g} % of {expected:.5f} V")
     settled = len(means) - 1
     while settled > 0 and abs(means[settled - 1] - final) <= tolerance * abs(final):
         settled -= 1
     if settled >= len(means) - 2:
         raise MeasureError("never settled before the last two periods")
     return edges[settled]
+
+
+# HELD-PHASE STEPS
+
+STEP_WINDOW = 5e-6     # the last stretch of each input level
+STEP_TOLERANCE = 5e-3  # V at OUT, far above the held phase's offset
+
+
+def window_rms(time, value, start, stop):
+    """rms of value about its own mean over [start, stop]."""
+    mean = window_average(time, value, start, stop)
+    points = np.union1d(time[(time > start) & (time < stop)], [start, stop])
+    square = (np.interp(points, time, value) - mean) ** 2
+    return float(np.sqrt(np.sum((square[1:] + square[:-1]) / 2 * np.diff(points)) / (stop - start)))
+
+
+def step_ringing(time, out, level):
+    """rms of OUT about its mean over the last STEP_WINDOW of each input
+    level, once OUT is within STEP_TOLERANCE of the gain times the level."""
+    found = []
+    for step, end in input_segments(time, level):
+        stop = min(end, time[-1])
+        start = stop - STEP_WINDOW
+        if start < time[0]:
+            raise MeasureError(f"input level {step * 1e3:.1f} mV lasts less than {STEP_WINDOW * 1e6:g} us")
+        mean = window_average(time, out, start, stop)
+        if abs(mean - GAIN_NOMINAL * step) > STEP_TOLERANCE:
+            raise MeasureError(f"OUT is {mean:.4f} V at {step * 1e3:.1f} mV in, not {GAIN_NOMINAL * step:.4f} V")
+        found.append((step, window_rms(time, out, start, stop)))
+    return found
 
 
 # LOOP GAIN
@@ -126,20 +173,24 @@ def tian_loop_gain(voltage_run, current_run):
 
 
 def phase_margin(frequency, loop):
-    """180 degrees plus the loop's phase where its magnitude first falls through 1."""
+    """Smallest margin over every unity crossing of the loop gain, in either
+    direction: 180 degrees plus the phase there, unwrapped from the lowest
+    frequency, so a later crossing past -180 degrees counts against it."""
     magnitude = np.abs(loop)
     phase = np.degrees(np.unwrap(np.angle(loop)))
     if magnitude[0] <= 1:
         raise MeasureError("loop gain is below 1 at the lowest frequency")
-    below = np.nonzero(magnitude <= 1)[0]
-    if len(below) == 0:
+    above = magnitude > 1
+    crossings = np.nonzero(above[:-1] != above[1:])[0]
+    if len(crossings) == 0:
         raise MeasureError("loop gain never falls to 1")
-    k = below[0]
-    x0, x1 = np.log(frequency[k - 1]), np.log(frequency[k])
-    y0, y1 = np.log(magnitude[k - 1]), np.log(magnitude[k])
-    x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
-    crossing = math.exp(x)
-    return 180 + float(np.interp(x, [x0, x1], [phase[k - 1], phase[k]])), crossing
+    found = []
+    for k in crossings:
+        x0, x1 = np.log(frequency[k]), np.log(frequency[k + 1])
+        y0, y1 = np.log(magnitude[k]), np.log(magnitude[k + 1])
+        x = x0 + (0 - y0) * (x1 - x0) / (y1 - y0)
+        found.append((180 + float(np.interp(x, [x0, x1], [phase[k], phase[k + 1]])), math.exp(x)))
+    return min(found)
 
 
 # NOISE
@@ -211,9 +262,21 @@ def bench_func():
     print(f"out_err_pct = {abs(out - 0.75) / 0.75 * 100:.5f}")
 
 
-def bench_startup():
-    time, out, edges, _ = clocked("startup.txt")
-    print(f"settle_us = {settle_time(time, out, edges, 0.01) * 1e6:.3f}")
+def bench_startup(name="startup"):
+    time, out, edges, level = clocked(f"{name}.txt")
+    expected = GAIN_NOMINAL * level[-1]
+    print(f"settle_us = {settle_time(time, out, edges, SETTLE_TOLERANCE, expected) * 1e6:.3f}")
+
+
+def bench_step():
+    for phase in ("high", "low"):
+        data = read_columns(run_file(f"step_{phase}.txt"), 3)
+        found = step_ringing(data[:, 0], data[:, 1], data[:, 2])
+        if len(found) != 3:
+            raise MeasureError(f"step_{phase}.txt: {len(found)} input levels, expected 3")
+        for step, ringing in found:
+            print(f"ringing_mv = {ringing * 1e3:.6f}")
+            print(f"clock {phase}, {step * 1e3:.0f} mV in: OUT rms {ringing * 1e6:.1f} uV over the last {STEP_WINDOW * 1e6:g} us")
 
 
 def bench_gain():
@@ -228,8 +291,10 @@ def bench_swing():
 
 
 def bench_idd():
-    time, current, edges, _ = clocked("idd.txt")
-    print(f"idd_ua = {-plateau(time, current, edges, time[-1]) * 1e6:.4f}")
+    data = read_columns(run_file("idd.txt"), 5)
+    time, current, clock, out = data[:, 0], data[:, 1], data[:, 2], data[:, 4]
+    edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
+    print(f"idd_ua = {-plateau(time, current, edges, time[-1], out=out) * 1e6:.4f}")
 
 
 def bench_loop():
@@ -267,6 +332,7 @@ def bench_dac():
 BENCHES = {
     "func": bench_func, "startup": bench_startup, "gain": bench_gain, "swing": bench_swing,
     "idd": bench_idd, "loop": bench_loop, "noise": bench_noise, "dac": bench_dac,
+    "step": bench_step, "startup_late": lambda: bench_startup("startup_late"),
 }
 
 

@@ -20,6 +20,9 @@ class Amplifier:
     dac_polarity: int = 1
     drift: dict = field(default_factory=dict)  # (vdd, temp) to added offset
     code_error: dict = field(default_factory=dict)  # code to added offset
+    noise: float = 0.0  # white input-referred floor, V/rtHz
+    seed: int = 1
+    oscillation: float = 0.0  # amplitude of a 6.1 MHz limit cycle at OUT, V
 
     def input_offset(self, code, source_ohms, vdd, temp):
         offset = self.offset + self.drift.get((vdd, temp), 0.0) + self.code_error.get(code, 0.0)
@@ -43,6 +46,8 @@ class FakeSession:
     def __init__(self, workdir, amplifier, fault=None, fault_run=1, follows_temperature=True):
         self.workdir = Path(workdir)
         self.amplifier = amplifier
+        self.random = np.random.default_rng(amplifier.seed)
+        self.test_offset = 0.0
         self.fault = fault
         self.fault_run = fault_run
         self.follows_temperature = follows_temperature
@@ -75,6 +80,8 @@ class FakeSession:
             name, value = words[1], float(words[2])
             if name == "rsource":
                 self.source_ohms = value
+            elif name == "vtestoffset":
+                self.test_offset = value
             elif name == "vdd":
                 self.vdd = value
             elif name[1:] in self.levels:
@@ -110,7 +117,12 @@ class FakeSession:
         offset = amplifier.input_offset(self.code, self.source_ohms, self.vdd, self.temp)
         phase = np.mod(time, PERIOD)
         ripple = np.interp(phase, [0, EDGE, PERIOD / 2, PERIOD / 2 + EDGE, PERIOD], [-1, 1, 1, -1, -1]) * amplifier.ripple
-        out = amplifier.gain * (np.interp(time, *self.pwl) + offset) + ripple
+        # White noise averaged over each clock period has floor sqrt(fclk / 2)
+        # rms, so a constant a period gives whole-period means the right spread.
+        periods = np.floor(time / PERIOD).astype(int)
+        period_noise = self.random.normal(0.0, amplifier.noise * np.sqrt(0.5 / PERIOD), periods.max() + 1)
+        out = amplifier.gain * (np.interp(time, *self.pwl) + self.test_offset + offset + period_noise[periods]) + ripple
+        out += amplifier.oscillation * np.sin(2 * np.pi * 6.1e6 * time)
         temp = self.temp if self.follows_temperature else 27.0
 
         lines = [f" {'time':<20}{'v(out)':<20}{'v(tsense)':<20}"]

@@ -106,7 +106,7 @@ def test_settle_time_of_a_known_exponential():
     edges = post.rising_edges(time, square_clock(time), 0.9)
     tau = 10e-6
     out = 0.75 * (1 - np.exp(-time / tau))
-    settled = post.settle_time(time, out, edges, 0.01)
+    settled = post.settle_time(time, out, edges, 0.01, 0.75)
     means = post.period_averages(time, out, edges)
     final = means[-1]
     first = next(k for k in range(len(means)) if all(abs(m - final) <= 0.01 * final for m in means[k:]))
@@ -118,14 +118,111 @@ def test_settle_time_late_step_is_found():
     time = sampled(periods=20)
     edges = post.rising_edges(time, square_clock(time), 0.9)
     out = np.where(time < 100e-6, 0.5, 0.75)
-    assert post.settle_time(time, out, edges, 0.01) == pytest.approx(edges[np.searchsorted(edges, 100e-6)])
+    assert post.settle_time(time, out, edges, 0.01, 0.75) == pytest.approx(edges[np.searchsorted(edges, 100e-6)])
 
 
 def test_settle_time_never_settled_fails():
     time = sampled(periods=10)
     edges = post.rising_edges(time, square_clock(time), 0.9)
+    out = time * 1e4
+    final = post.period_averages(time, out, edges)[-1]
     with pytest.raises(post.MeasureError, match="never settled"):
-        post.settle_time(time, time * 1e4, edges, 0.01)
+        post.settle_time(time, out, edges, 0.01, final)
+
+
+@pytest.mark.parametrize("rail", [1.8, 0.0])
+def test_settle_time_of_an_output_stuck_at_a_rail_fails(rail):
+    time = sampled(periods=20)
+    edges = post.rising_edges(time, square_clock(time), 0.9)
+    with pytest.raises(post.MeasureError, match="not within 1 %"):
+        post.settle_time(time, np.full_like(time, rail), edges, 0.01, 0.75)
+
+
+def test_settle_time_just_outside_the_expected_value_fails():
+    time = sampled(periods=20)
+    edges = post.rising_edges(time, square_clock(time), 0.9)
+    out = np.full_like(time, 0.75 * 1.011)
+    with pytest.raises(post.MeasureError, match="not within"):
+        post.settle_time(time, out, edges, 0.01, 0.75)
+    assert post.settle_time(time, 0.75 * 1.009 + 0 * time, edges, 0.01, 0.75) == pytest.approx(edges[0])
+
+
+# PERIOD-TO-PERIOD MOVEMENT
+
+def test_period_difference_of_a_known_drift():
+    time = sampled(periods=8)
+    slope = 2e-3 / PERIOD
+    moving = post.period_difference_rms(time, 0.75 + slope * time, 3 * PERIOD, 5 * PERIOD, PERIOD)
+    assert moving == pytest.approx(2e-3, rel=1e-6)
+
+
+def test_chopper_ripple_is_not_movement():
+    time = sampled(periods=8)
+    clock = square_clock(time)
+    out = 0.75 + np.where(clock > 0.9, 0.015, -0.015)
+    assert post.period_difference_rms(time, out, 3 * PERIOD, 5 * PERIOD, PERIOD) < 1e-9
+
+
+def ringing(time, amplitude, frequency=6.1e6):
+    return amplitude * np.sin(2 * np.pi * frequency * time)
+
+
+def test_limit_cycle_under_the_ripple_fails_a_plateau():
+    time = np.linspace(0, 8 * PERIOD, 8 * 4000 + 1)
+    clock = square_clock(time)
+    out = 0.75 + np.where(clock > 0.9, 0.015, -0.015) + ringing(time, 0.15)
+    edges = post.rising_edges(time, clock, 0.9)
+    # The period mean of the 6 MHz sine is near zero, so only the movement check sees it.
+    assert post.window_average(time, out, edges[-3], edges[-1]) == pytest.approx(0.75, abs=2e-3)
+    with pytest.raises(post.MeasureError, match="limit cycle"):
+        post.plateau(time, out, edges, time[-1])
+
+
+def test_plateau_of_a_quiet_output_passes_with_a_small_ringing():
+    time = np.linspace(0, 8 * PERIOD, 8 * 4000 + 1)
+    clock = square_clock(time)
+    edges = post.rising_edges(time, clock, 0.9)
+    assert post.plateau(time, 0.75 + ringing(time, 0.2e-3), edges, time[-1]) == pytest.approx(0.75, abs=1e-5)
+
+
+def test_movement_window_without_a_period_before_it_fails():
+    time = sampled(periods=4)
+    with pytest.raises(post.MeasureError, match="no whole period"):
+        post.period_difference_rms(time, time, 0.5 * PERIOD, 2 * PERIOD, PERIOD)
+
+
+# HELD-PHASE STEPS
+
+def step_run(ring_at=None, amplitude=0.3, dead=False):
+    segment = 15e-6
+    time = np.linspace(0, 3 * segment, 45001)
+    level = np.select([time < segment, time < 2 * segment], [0.075, 0.150], 0.010)
+    out = 10 * level
+    if ring_at is not None:
+        start = ring_at * segment
+        out = out + np.where((time >= start) & (time < start + segment), ringing(time, amplitude), 0.0)
+    if dead:
+        out = np.zeros_like(time)
+    return time, out, level
+
+
+def test_clean_steps_have_no_ringing():
+    found = post.step_ringing(*step_run())
+    assert [round(step, 3) for step, _ in found] == [0.075, 0.150, 0.010]
+    assert max(value for _, value in found) < 1e-9
+
+
+@pytest.mark.parametrize("ring_at", [0, 2])
+def test_ringing_is_found_at_either_end(ring_at):
+    found = post.step_ringing(*step_run(ring_at=ring_at))
+    values = [value for _, value in found]
+    assert values[ring_at] == pytest.approx(0.3 / math.sqrt(2), rel=0.02)
+    assert max(values[k] for k in range(3) if k != ring_at) < 1e-9
+
+
+def test_dead_output_fails_the_step():
+    with pytest.raises(post.MeasureError, match="not 0.7500 V"):
+        post.step_ringing(*step_run(dead=True))
 
 
 # LOOP GAIN
@@ -171,6 +268,31 @@ def test_phase_margin_of_a_two_pole_loop():
     expected = 180 - math.degrees(math.atan(crossing / 100) + math.atan(crossing / 2e6))
     assert margin == pytest.approx(expected, abs=0.2)
     assert 60 < margin < 70
+
+
+def shaped_loop(frequency, crossings):
+    """Loop gain that steps between 10 and 0.1 at each crossing frequency,
+    with the phase held at the given value around each crossing and moving
+    smoothly in between."""
+    magnitude = np.full_like(frequency, 10.0)
+    corners, degrees = [frequency[0]], [0.0]
+    for k, (where, phase) in enumerate(crossings):
+        magnitude[frequency >= where] = 0.1 if k % 2 == 0 else 10.0
+        corners += [where / 1.5, where * 1.5]
+        degrees += [phase, phase]
+    phase = np.interp(np.log(frequency), np.log(corners), degrees)
+    return magnitude * np.exp(1j * np.radians(phase))
+
+
+@pytest.mark.parametrize("worst", [0, 2])
+def test_phase_margin_takes_the_worst_of_every_crossing(worst):
+    frequency = np.logspace(3, 9, 601)
+    phases = [-120.0, -150.0, -120.0]
+    phases[worst] = -200.0
+    loop = shaped_loop(frequency, list(zip([1e5, 1e7, 1e8], phases)))
+    margin, crossing = post.phase_margin(frequency, loop)
+    assert margin == pytest.approx(-20.0, abs=0.5)
+    assert crossing == pytest.approx([1e5, 1e7, 1e8][worst], rel=0.05)
 
 
 def test_phase_margin_without_crossing_fails():

@@ -3,6 +3,7 @@ import re
 import shutil
 from pathlib import Path
 
+import numpy as np
 import pytest
 
 import ln_trim
@@ -76,6 +77,83 @@ def test_offset_beyond_range_fails_at_end_code(tmp_path, offset, end):
     assert figures["offset_trimmed_uv"] > 100
     assert set(figures) == {"offset_untrimmed_uv", "offset_trimmed_uv", "offset_held_uv", "code", "cpu_s"}
     assert lines[-1].startswith("TRIM FAIL:") and "beyond the trim range" in lines[-1]
+
+
+# TEST INPUT IN SERIES WITH INP
+
+def test_test_offset_follows_the_seed():
+    assert ln_trim.offset_for_seed("1") == pytest.approx(150e-6)
+    assert ln_trim.offset_for_seed(6) == pytest.approx(-150e-6)
+    with pytest.raises(ValueError):
+        ln_trim.offset_for_seed("one")
+
+
+@pytest.mark.parametrize("test_offset, own, code", [(150e-6, 3.1e-6, -70), (-150e-6, 3.1e-6, 67), (-150e-6, -6.2e-6, 71)])
+def test_untrimmed_figure_leaves_out_the_test_offset(tmp_path, test_offset, own, code):
+    (tmp_path / "header.spice").write_text("* header\n")
+    (tmp_path / "cells.spice").write_text("* cells\n")
+    amplifier = Amplifier(own)
+    session = FakeSession(tmp_path, amplifier)
+    lines = []
+    status = ln_trim.run(tester.Tester(session, tmp_path / "header.spice", tmp_path / "cells.spice"), lines.append, test_offset)
+    assert status == 0, lines
+    assert session.test_offset == test_offset
+    figures = {match[1]: float(match[2]) for match in map(FIGURE.match, lines) if match}
+    assert figures["code"] == code
+    assert figures["offset_untrimmed_uv"] == pytest.approx(1e6 * abs(own), abs=1e-3)
+    expected = abs(test_offset + in_use(amplifier, code))
+    assert figures["offset_trimmed_uv"] == pytest.approx(1e6 * expected, abs=1e-3)
+
+
+# LIMIT CYCLE
+
+def test_limit_cycle_fails_the_trim(tmp_path):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(40e-6, oscillation=0.15))
+    assert status == 1
+    assert figures == {}
+    assert "limit cycle" in lines[-1]
+
+
+def test_small_ringing_passes_the_trim(tmp_path):
+    status, lines, figures, _ = run_fake(tmp_path, Amplifier(40e-6, oscillation=0.2e-3))
+    assert status == 0, lines
+
+
+# TESTER AVERAGING
+
+def test_intercept_noise_known_answers():
+    # 36 nV/rtHz: 2 periods give 36n sqrt(16 kHz) = 4.55 uV a plateau, sqrt(5) times that an intercept.
+    assert measure.intercept_noise(2, 36e-9) == pytest.approx(10.18e-6, rel=1e-3)
+    assert measure.intercept_noise(256, 36e-9) == pytest.approx(0.900e-6, rel=1e-3)
+    assert measure.intercept_noise(measure.TESTER_PERIODS) <= 1e-6
+    with pytest.raises(measure.MeasureError):
+        measure.intercept_noise(0)
+
+
+def noisy_trims(tmp_path, periods, parts=12):
+    """In-use offsets after trim of parts with random offsets and the noise bench's floor."""
+    schedule = tester.Schedule(average=periods, time_step=measure.PERIOD / 16, max_step=measure.PERIOD / 16)
+    random = np.random.default_rng(7)
+    residues = []
+    for part in range(parts):
+        folder = tmp_path / f"part_{periods}_{part}"
+        folder.mkdir()
+        (folder / "header.spice").write_text("* header\n")
+        (folder / "cells.spice").write_text("* cells\n")
+        amplifier = Amplifier(random.uniform(-150e-6, 150e-6), noise=measure.NOISE_FLOOR, seed=100 + part)
+        bench = tester.Tester(FakeSession(folder, amplifier), folder / "header.spice", folder / "cells.spice", schedule)
+        lines = []
+        assert ln_trim.run(bench, lines.append) == 0, lines
+        code = next(int(line.split("=")[1]) for line in lines if line.startswith("code ="))
+        residues.append(abs(in_use(amplifier, code)))
+    return residues
+
+
+def test_tester_averaging_keeps_the_trim_within_its_budget(tmp_path):
+    # Half a step of quantisation plus the 3 uV noise line of the trimmed-offset budget.
+    budget = LSB * 900 / 2 + 3e-6
+    assert max(noisy_trims(tmp_path, measure.TESTER_PERIODS)) <= budget
+    assert max(noisy_trims(tmp_path, 2)) > budget
 
 
 # WORST OF THE HELD CONDITIONS

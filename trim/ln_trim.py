@@ -11,6 +11,9 @@ from measure import MeasureError
 from tester import NgspiceSession, Tester, TesterError
 
 SHUNT_OHMS = 1e-3
+# A test input in series with INP, so that every sample trims a realistic
+# code near +-68; the schematic's own offsets need codes within +-5.
+TEST_OFFSET = 150e-6
 HELD_SUPPLIES = (1.62, 1.98)
 HELD_TEMPERATURES = (0.0, 100.0)
 
@@ -37,8 +40,14 @@ def take_intercept(tester, label, report):
     return result
 
 
-def trim(tester, report=print):
+def offset_for_seed(seed):
+    return TEST_OFFSET if int(seed) % 2 else -TEST_OFFSET
+
+
+def trim(tester, report=print, test_offset=0.0):
     # UNTRIMMED OFFSET
+    tester.set_test_offset(test_offset)
+    report(f"test offset in series with INP: {microvolts(test_offset)}")
     tester.set_source(measure.TESTER_OHMS)
     tester.set_code(0)
     zero = take_intercept(tester, "code 0 at 50 Ohm", report)
@@ -95,7 +104,8 @@ def trim(tester, report=print):
     worst = max(held, key=lambda condition: abs(held[condition]))
     report(f"largest held offset at {worst[0]:g} V, {worst[1]:g} C")
 
-    return Result(code, abs(zero.offset), abs(trimmed.offset), abs(held[worst]), failure)
+    # The untrimmed figure is the amplifier's own, without the test input.
+    return Result(code, abs(zero.offset - test_offset), abs(trimmed.offset), abs(held[worst]), failure)
 
 
 def figures(result, cpu, out):
@@ -106,11 +116,11 @@ def figures(result, cpu, out):
     out(f"cpu_s = {cpu:.1f}")
 
 
-def run(tester, out=print):
+def run(tester, out=print, test_offset=0.0):
     """Trim one sample and print its figures. Returns the exit status."""
     started = time.monotonic()
     try:
-        result = trim(tester, out)
+        result = trim(tester, out, test_offset)
         cpu = tester.close()
     except (TesterError, MeasureError) as error:
         tester.close()
@@ -139,15 +149,16 @@ def main():
     session = None
     try:
         workdir = Path(environment("SIGNOFF_DIR"))
+        test_offset = offset_for_seed(environment("SIGNOFF_SEED"))
         session = NgspiceSession(workdir)
         tester = Tester(session, environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"),
                         temp=float(os.environ.get("SIGNOFF_TEMP", "27")))
-    except (TesterError, MeasureError) as error:
+    except (TesterError, MeasureError, ValueError) as error:
         if session is not None:
             session.close()
         out(f"TRIM FAIL: {error}")
         return 1
-    return run(tester, out)
+    return run(tester, out, test_offset)
 
 
 if __name__ == "__main__":

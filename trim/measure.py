@@ -14,6 +14,17 @@ NOMINAL_STEP = 2.3e-6
 LEAST_SECOND_CODE = 32
 GAIN_NOMINAL = 10.0
 GAIN_TOLERANCE = 0.5  # fraction of nominal beyond which the amplifier is broken
+CYCLE_LIMIT = 1e-3  # V rms of OUT(t) - OUT(t - Tclk) in a plateau window
+
+# TESTER AVERAGING
+# On silicon every plateau carries the amplifier's own noise: a mean over N
+# periods of a white floor e has e sqrt(fclk / 2N) rms input-referred, and
+# the intercept 2 V15 - V30 sqrt(5) times that. At the floor of the noise
+# bench, 256 periods (4 ms) a plateau keep the intercept at 0.9 uV rms,
+# inside its 3 uV (3 sigma) line of the trimmed-offset budget; 2 periods
+# would give 10 uV rms.
+NOISE_FLOOR = 36e-9  # V/rtHz, noise bench, ff_hot, schematic
+TESTER_PERIODS = 256
 
 
 class MeasureError(Exception):
@@ -84,11 +95,36 @@ def window_average(time, value, start, stop):
     return float(np.sum((levels[1:] + levels[:-1]) * np.diff(points)) / 2 / (stop - start))
 
 
+def period_difference_rms(time, value, start, stop, period):
+    """rms of value(t) - value(t - period) over [start, stop].
+
+    The chopper's ripple repeats every period and cancels, so what is left
+    is drift or an oscillation that whole-period means would hide."""
+    time = np.asarray(time, dtype=float)
+    value = np.asarray(value, dtype=float)
+    if start < time[0] or stop > time[-1]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s lies outside the data, {time[0]:.6g} to {time[-1]:.6g} s")
+    if start - period < time[0]:
+        raise MeasureError(f"window {start:.6g} to {stop:.6g} s has no whole period of data before it")
+    earlier = time[(time > start - period) & (time < stop - period)] + period
+    points = np.union1d(np.union1d(time[(time > start) & (time < stop)], earlier), [start, stop])
+    difference = np.interp(points, time, value) - np.interp(points - period, time, value)
+    square = (difference[1:] ** 2 + difference[:-1] ** 2) / 2
+    return float(np.sqrt(np.sum(square * np.diff(points)) / (stop - start)))
+
+
 def plateau(time, value, start, periods, period=PERIOD):
     """Average over a whole number of clock periods from a clock edge."""
     if periods != int(periods) or periods < 1:
         raise MeasureError(f"a plateau averages a whole number of periods, not {periods}")
     return window_average(time, value, start, start + int(periods) * period)
+
+
+def intercept_noise(periods, floor=NOISE_FLOOR, clock_hz=CLOCK_HZ):
+    """rms input-referred noise of an intercept whose plateaus average whole periods of a white floor."""
+    if periods < 1:
+        raise MeasureError(f"a plateau averages at least one period, not {periods}")
+    return math.sqrt(5) * floor * math.sqrt(clock_hz / (2 * periods))
 
 
 # INTERCEPT AND STEP

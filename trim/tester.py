@@ -100,6 +100,8 @@ class NgspiceSession:
 class Schedule:
     settle_first: int = 2  # periods from the operating point
     settle_step: int = 1  # periods after the input step
+    # ngspice's devices are silent in transient, so 2 periods repeat within
+    # 0.45 uV here; a tester must average measure.TESTER_PERIODS.
     average: int = 2  # periods a plateau
     # At reltol 1e-4 the first-cut schematic's intercept moved 0.9 uV between runs with 50 ns and 0.04 uV with 20 ns.
     time_step: float = 20e-9
@@ -189,6 +191,9 @@ class Tester:
     def set_source(self, ohms):
         self.command(f"alter rsource {ohms:.12g}")
 
+    def set_test_offset(self, volts):
+        self.command(f"alter vtestoffset {volts:.12g}")
+
     def set_supply(self, vdd):
         self.command(f"alter vdd {vdd:.12g}")
 
@@ -217,6 +222,12 @@ class Tester:
         try:
             waveform = measure.read_waveform(path.read_text(), ["v(out)", "v(tsense)"], schedule.max_step)
             windows = [schedule.first_window(), schedule.second_window()][:count]
+            # Each window's later periods against its first, so the input step before it does not count.
+            for start, stop in windows:
+                moving = measure.period_difference_rms(waveform["time"], waveform["v(out)"], start + schedule.period, stop, schedule.period)
+                if moving > measure.CYCLE_LIMIT:
+                    raise measure.MeasureError(f"OUT moves by {1e3 * moving:.3f} mV rms from one period to the next in "
+                                               f"the window from {1e6 * start:.2f} us: not settled, or a limit cycle")
             levels = [measure.window_average(waveform["time"], waveform["v(out)"], *window) for window in windows]
             sense = measure.window_average(waveform["time"], waveform["v(tsense)"], *windows[0])
         except measure.MeasureError as error:
