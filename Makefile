@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings duty clean
+.PHONY: all test amp signoff blocks crossings duty demod-timing clean
 
 all: test
 
@@ -32,3 +32,7 @@ clean:
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
 duty:
 	for skew in -156 -10 0 10 156; do python3 scripts/clock_duty.py $$skew; done
+
+# Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
+demod-timing:
+	for corner in tt ss_cold ff_hot; do $(SIM) demod_timing --corner $$corner; done

@@ -8,7 +8,7 @@ import sys
 import numpy as np
 
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
-from measure import MeasureError, period_difference_rms, window_average  # noqa: E402
+from measure import MeasureError, intercept, period_difference_rms, window_average  # noqa: E402
 
 PERIOD_COUNT = 2          # whole periods averaged once settled
 GAIN_NOMINAL = 10.0
@@ -279,6 +279,35 @@ def bench_step():
             print(f"clock {phase}, {step * 1e3:.0f} mV in: OUT rms {ringing * 1e6:.1f} uV over the last {STEP_WINDOW * 1e6:g} us")
 
 
+def falling_edges(time, signal, level):
+    return rising_edges(time, -signal, -level)
+
+
+def demodulator_lead(time, ph1, pd1, level):
+    """Mean time from each PH1 fall to the next PD1 fall."""
+    ph1_falls, pd1_falls = falling_edges(time, ph1, level), falling_edges(time, pd1, level)
+    pairs = [(edge, pd1_falls[pd1_falls > edge][0]) for edge in ph1_falls if np.any(pd1_falls > edge)]
+    if not pairs:
+        raise MeasureError("no PD1 fall follows a PH1 fall")
+    return float(np.mean([after - before for before, after in pairs]))
+
+
+def bench_demod_timing():
+    nominal = None
+    for variant in ("nominal", "late", "early"):
+        data = read_columns(run_file(f"demod_{variant}.txt"), 8)
+        time, out, clock, level = data[:, 0], data[:, 1], data[:, 2], data[:, 3]
+        edges = rising_edges(time, clock, (clock.max() + clock.min()) / 2)
+        found = plateaus(time, out, edges, level)
+        if len(found) != 2:
+            raise MeasureError(f"demod_{variant}.txt: {len(found)} input plateaus, expected 2")
+        offset = intercept(found[0][1], found[1][1], found[0][0], found[1][0]).offset
+        lead = demodulator_lead(time, data[:, 4], data[:, 6], (clock.max() + clock.min()) / 2)
+        nominal = lead if nominal is None else nominal
+        print(f"{variant}_offset_uv = {offset * 1e6:.3f}")
+        print(f"{variant}_shift_ns = {(lead - nominal) * 1e9:.2f}")
+
+
 def bench_gain():
     low, high = plateau_list("gain.txt", 2)
     print(f"err_pct = {slope_error_pct(low, high):.5f}")
@@ -332,7 +361,7 @@ def bench_dac():
 BENCHES = {
     "func": bench_func, "startup": bench_startup, "gain": bench_gain, "swing": bench_swing,
     "idd": bench_idd, "loop": bench_loop, "noise": bench_noise, "dac": bench_dac,
-    "step": bench_step, "startup_late": lambda: bench_startup("startup_late"),
+    "step": bench_step, "demod_timing": bench_demod_timing, "startup_late": lambda: bench_startup("startup_late"),
 }
 
 

@@ -1,11 +1,9 @@
 #!/usr/bin/env tclsh
-# Shortest benches at the crossings of supply and temperature that the
-# specification's ranges allow, at each process corner. Results go to
-# build/crossings.txt; doc/crossings.rst records a run of it.
+# Shortest benches at the crossings of the specification's ranges, outside
+# CI: supply against temperature at each process corner, passives against
+# transistors, and the skewed processes. Results go to build/crossings.txt.
 
-set config signoff/ledger_null.toml
-set benches {func loop}
-set crossings {
+set supply_temperature {
     {ss_cold 1.62 0}
     {ss_cold 1.98 0}
     {ss_cold 1.62 100}
@@ -15,24 +13,41 @@ set crossings {
     {ff_hot 1.98 0}
     {ff_hot 1.62 0}
 }
+set own_corners {ss_rc_low ff_rc_high sf_cold fs_cold sf_hot fs_hot}
 
 file mkdir build
 set out [open build/crossings.txt w]
 set failed 0
-foreach bench $benches {
-    foreach crossing $crossings {
-        lassign $crossing corner vdd temp
-        set at "vdd=$vdd temp=$temp"
-        if {[catch {exec signoff sim $config $bench --corner $corner --at vdd=$vdd --at temp=$temp 2>@1} result]} {
-            set failed 1
-        }
-        foreach line [split $result \n] {
-            if {[string match "$bench $corner*" $line] || [string match "row *" $line]} {
-                puts $out "$corner $at: $line"
-                puts "$corner $at: $line"
-            }
+
+proc run {config bench corner args} {
+    global out failed
+    set label "$corner [join $args { }]"
+    if {[catch {exec signoff sim $config $bench --corner $corner {*}$args 2>@1} result]} {
+        set failed 1
+    }
+    foreach line [split $result \n] {
+        if {[regexp "^$bench $corner|^row |^output stage|^dead|^overlap|^supply" $line]} {
+            puts $out "$label: $line"
+            puts "$label: $line"
         }
     }
 }
+
+# SUPPLY AGAINST TEMPERATURE
+foreach crossing $supply_temperature {
+    lassign $crossing corner vdd temp
+    foreach bench {func loop} {
+        run signoff/ledger_null.toml $bench $corner --at vdd=$vdd --at temp=$temp
+    }
+}
+
+# PASSIVES AGAINST TRANSISTORS, SKEWED PROCESS
+foreach corner $own_corners {
+    foreach bench {func loop clkgen} {
+        run scripts/crossings.toml $bench $corner
+    }
+    run scripts/crossings.toml output_op $corner --schematic
+}
+
 close $out
 exit $failed

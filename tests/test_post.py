@@ -191,6 +191,24 @@ def test_movement_window_without_a_period_before_it_fails():
         post.period_difference_rms(time, time, 0.5 * PERIOD, 2 * PERIOD, PERIOD)
 
 
+# DEMODULATOR TIMING
+
+def test_demodulator_lead_known_answer_and_order():
+    time = np.linspace(0, 6 * PERIOD, 6 * 40000 + 1)
+    ph1 = square_clock(time)
+    for delay in (20e-9, 35e-9):
+        pd1 = square_clock(time, first_edge=PERIOD / 4 + delay)
+        assert post.demodulator_lead(time, ph1, pd1, 0.9) == pytest.approx(delay, abs=2e-9)
+        # PD1 falling before PH1 reads as nearly a whole period, not as a lead
+        assert post.demodulator_lead(time, pd1, ph1, 0.9) == pytest.approx(PERIOD - delay, abs=2e-9)
+
+
+def test_demodulator_lead_without_pd1_edges_fails():
+    time = sampled()
+    with pytest.raises(post.MeasureError, match="no PD1 fall"):
+        post.demodulator_lead(time, square_clock(time), np.zeros_like(time), 0.9)
+
+
 # HELD-PHASE STEPS
 
 def step_run(ring_at=None, amplitude=0.3, dead=False):

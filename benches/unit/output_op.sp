@@ -1,0 +1,36 @@
+* ledger-null output_op: output-stage currents in a held phase, 75 mV in
+
+* SUPPLIES
+Vdd VDD 0 {vdd}
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+
+* INPUT, LOAD
+Vin VIN 0 75m
+Rsrc VIN INP 50
+Rinn INN 0 0.5
+Cload OUT 0 10p
+
+* CLOCK HELD, CODE 0
+Vclk CLKS 0 {vdd}
+Rclk CLKS CLK 100
+Vcode CODES 0 0
+Rsign CODES SIGN 100
+Rmag6 CODES MAG6 100
+Rmag5 CODES MAG5 100
+Rmag4 CODES MAG4 100
+Rmag3 CODES MAG3 100
+Rmag2 CODES MAG2 100
+Rmag1 CODES MAG1 100
+Rmag0 CODES MAG0 100
+
+.include ../../cells/ln_amp.spice
+Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
+
+* The NMOS output device carries the class-AB loop's least current; at
+* 0.75 V the PMOS also sources the 75 uA of the feedback network.
+.control
+op
+echo "output stage: XMON $&@m.xamp.xout.xmon.msky130_fd_pr__nfet_01v8[id] A, XMOP $&@m.xamp.xout.xmop.msky130_fd_pr__pfet_01v8_lvt[id] A, OUT $&v(out) V, IDD $&i(vdd) A"
+.endc
+.end
