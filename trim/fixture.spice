@@ -11,7 +11,7 @@ Iref REFSUP IREF 5u
 
 * INPUT AND LOAD
 Vin SRC 0 PWL(0 ${low} ${step_start} ${low} ${step_end} ${high})
-Vtestoffset SRC SRCT 0
+Vtestoffset SRCT SRC 0
 Rsource SRCT INP 50
 Rreturn INN 0 0.5
 Cload OUT 0 10p
