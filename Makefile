@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings duty clean
+.PHONY: all test amp signoff blocks crossings duty clean layout layout-png
 
 all: test
 
@@ -28,6 +28,24 @@ crossings:
 
 clean:
 	rm -rf build
+
+# Core layout from the kit's device generators
+PDK_ROOT ?= /opt/pdk
+PYTHON_EXE ?= python3
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+
+layout: build/gds/ln_core.gds
+
+build/gds/ln_core.gds: layout/ln_core.tcl
+	mkdir -p build/gds
+	rm -f $@
+	$(MAGIC) layout/ln_core.tcl < /dev/null > build/gds/ln_core.log 2>&1 || (tail -20 build/gds/ln_core.log; exit 1)
+	! grep -q "Error parsing" build/gds/ln_core.log
+	test -s $@
+
+# Picture of the core for the documents
+layout-png: build/gds/ln_core.gds
+	$(PYTHON_EXE) scripts/layout_png.py build/gds/ln_core.gds doc/ln_core_layout.png
 
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
 duty:

@@ -28,17 +28,20 @@ Rmag0 CODES MAG0 100
 * The blocks of ln_amp, wired as in its file, with the probe between the
 * output stage (OUTA) and the feedback network (OUTF).
 XCORE INP INN OUTF A C TAIL D1 D2 PH1 PH2 0 ln_core
-CWA A 0 20f
-CWC C 0 20f
-CWT TAIL 0 15f
-CWD1 D1 0 10f
-CWD2 D2 0 10f
-CWO OUTF 0 30f
 XCLK VDD 0 CLK PH1 PH2 PD1 PD1_N PD2 PD2_N ln_clkgen
 XSTAGE1 VDD 0 TAIL D1 D2 PD1 PD2 PD1_N PD2_N PB NB CP CN GP GN XP XN GL GNL ln_stage1
 XOUT VDD 0 GP GN OUTA XP XN PB NB GL GNL ln_output
 XBIAS VDD 0 IREF NREF PB NB CP CN ln_bias
 XDAC VDD 0 NREF IREF SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
+
+* BLOCKS
+* A configuration that lists a block drops its copy here, so the drawn
+* core's configuration simulates these blocks as schematics.
+.include ../cells/ln_clkgen.spice
+.include ../cells/ln_stage1.spice
+.include ../cells/ln_output.spice
+.include ../cells/ln_bias.spice
+.include ../cells/ln_trimdac.spice
 
 * TIAN PROBE
 Vprobe OUTA OUTF dc 0 ac 0

@@ -3,16 +3,6 @@
 
 XCORE INP INN OUT A C TAIL D1 D2 PH1 PH2 VSS ln_core
 
-* CORE WIRE ESTIMATES
-* The core is compared with its layout, so its wire loads sit here until
-* it is drawn.
-CWA A VSS 20f
-CWC C VSS 20f
-CWT TAIL VSS 15f
-CWD1 D1 VSS 10f
-CWD2 D2 VSS 10f
-CWO OUT VSS 30f
-
 XCLK VDD VSS CLK PH1 PH2 PD1 PD1_N PD2 PD2_N ln_clkgen
 XSTAGE1 VDD VSS TAIL D1 D2 PD1 PD2 PD1_N PD2_N PB NB CP CN GP GN XP XN GL GNL ln_stage1
 XOUT VDD VSS GP GN OUT XP XN PB NB GL GNL ln_output
