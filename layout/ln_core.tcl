@@ -107,10 +107,9 @@ for {set slot -11} {$slot <= 11} {incr slot} {
     }
 }
 
-pin A metal3 -62.5 82.7 -61.5 83.3
-pin C metal3 -62.5 83.9 -61.5 84.5
-pin INP metal3 -62.5 -83.3 -61.5 -82.7
-pin INN metal3 -62.5 -84.5 -61.5 -83.9
+foreach {net y} [concat $top_y $bottom_y] {
+    pin $net metal3 -62.5 [expr {$y - 0.3}] -61.5 [expr {$y + 0.3}]
+}
 pin VSS metal1 -10.0 -81.56 10.0 -81.33
 
 # INPUT CHOPPER
