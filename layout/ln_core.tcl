@@ -48,6 +48,14 @@ proc pin {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
+# Two lines that trade tracks at x = cross: the first net takes the first
+# track on the left and the second track on the right
+proc track {net x nets tracks cross} {
+    set index [lsearch $nets $net]
+    if {$x > $cross} {set index [expr {1 - $index}]}
+    return [lindex $tracks $index]
+}
+
 # DEVICES
 # One unit cell for each device kind, drawn by the kit's generators.
 
@@ -69,11 +77,22 @@ set pitch 6.21
 set row {D Rb R1 Rb R1 Rb R1 Rb R1 Rb R1 R2 D Rb R1 Rb R1 Rb R1 Rb Rb R1 D}
 place ln_core_resistors 0 0
 
-set top_y {A 83.0 C 84.2}
+set top_nets {A C}
+set top_tracks {83.0 84.2}
 set bottom_y {INP -83.0 INN -84.2}
-foreach {net y} [concat $top_y $bottom_y] {
+foreach {net y} $bottom_y {
     rect metal3 -62.5 [expr {$y - 0.3}] 62.5 [expr {$y + 0.3}]
 }
+
+# A and C trade tracks beside the axis, so each has half its length next to
+# the resistor ring; C steps down through R2's stub
+rect metal3 -62.5 82.7 1.3 83.3
+rect metal3 1.0 82.7 1.3 84.5
+rect metal3 1.0 83.9 62.5 84.5
+rect metal3 -62.5 83.9 0.4 84.5
+rect metal3 1.64 82.7 62.5 83.3
+rect metal2 0 82.81 1.9 83.19
+via2 1.9 83.0
 
 for {set slot -11} {$slot <= 11} {incr slot} {
     set x [expr {$slot * $pitch}]
@@ -94,7 +113,7 @@ for {set slot -11} {$slot <= 11} {incr slot} {
     # every top stub crosses both A and C so the two see the same wiring
     via1 $x 79.8
     rect metal2 [expr {$x - 0.19}] 79.6 [expr {$x + 0.19}] 84.45
-    via2 $x [dict get $top_y $top]
+    via2 $x [track $top $x $top_nets $top_tracks 0.7]
 
     via1 $x -79.8
     if {$bottom eq "OUT"} {
@@ -107,7 +126,7 @@ for {set slot -11} {$slot <= 11} {incr slot} {
     }
 }
 
-foreach {net y} [concat $top_y $bottom_y] {
+foreach {net y} [concat A [lindex $top_tracks 0] C [lindex $top_tracks 1] $bottom_y] {
     pin $net metal3 -62.5 [expr {$y - 0.3}] -61.5 [expr {$y + 0.3}]
 }
 pin VSS metal1 -10.0 -81.56 10.0 -81.33
@@ -123,7 +142,8 @@ set switches {
     S4  2.62 C G1 PH2
     S2  5.02 C G2 PH1
 }
-set gate_y {G1 -6.3 G2 -7.3}
+set gate_nets {G1 G2}
+set gate_tracks {-6.3 -7.3}
 set phase_y {PH1 -3.0 PH2 -2.0}
 set yp 102.5
 
@@ -146,11 +166,11 @@ foreach {name xc source drain phase} $switches {
     rect metal1 [expr {$xs - 0.115}] [expr {$ysw + 0.9}] [expr {$xs + 0.115}] [expr {$ysw + 1.3}]
     via1 $xv [expr {$ysw + 1.4}]
     rect metal2 [expr {$xv - 0.19}] 82.75 [expr {$xv + 0.19}] [expr {$ysw + 1.59}]
-    via2 $xv [dict get $top_y $source]
+    via2 $xv [track $source $xv $top_nets $top_tracks 0.7]
 
     # drain up to both gate lines
     rect metal1 [expr {$xd - 0.115}] [expr {$ysw + 0.9}] [expr {$xd + 0.115}] [expr {$yp - 6.0}]
-    via1 $xd [expr {$yp + [dict get $gate_y $drain]}]
+    via1 $xd [expr {$yp + [track $drain $xd $gate_nets $gate_tracks 0]}]
 
     # gate down to its clock line
     rect metal1 [expr {$xc - 0.115}] [expr {$ysw + [dict get $phase_y $phase]}] [expr {$xc + 0.115}] [expr {$ysw - 0.8}]
@@ -162,16 +182,36 @@ rect metal1 6.25 81.4 6.75 85.6
 
 # INPUT PAIR
 # Single-finger units in ABBA order, A = M1 (G1, D1), B = M2 (G2, D2),
-# with a dummy at each end. Drains face the axis, so each device has five
-# fingers of each orientation. Sources and the n-well tap ring are TAIL.
+# with a dummy at each end. Every drain is on the right, so each drain
+# stub lies between two TAIL stubs. Sources and the n-well ring are TAIL.
 
 ring 0 [expr {$yp - 0.15}] 55.0 16.7 {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 viagt 100}
 rect nwell -27.9 [expr {$yp - 8.9}] 27.9 [expr {$yp + 8.6}]
 
-set drain_y {D1 6.0 D2 7.0}
-foreach {net y} [concat $gate_y $drain_y] {
-    rect metal2 -23.5 [expr {$yp + $y - 0.25}] 23.5 [expr {$yp + $y + 0.25}]
-}
+set drain_nets {D1 D2}
+set drain_tracks {6.0 7.0}
+
+# D1 and D2 trade tracks on the axis, D2 stepping over in metal3
+rect metal2 -23.5 [expr {$yp + 5.75}] 0.15 [expr {$yp + 6.25}]
+rect metal2 -0.15 [expr {$yp + 5.75}] 0.15 [expr {$yp + 7.25}]
+rect metal2 -0.15 [expr {$yp + 6.75}] 23.5 [expr {$yp + 7.25}]
+rect metal2 -23.5 [expr {$yp + 6.75}] -0.365 [expr {$yp + 7.25}]
+rect metal2 0.365 [expr {$yp + 5.75}] 23.5 [expr {$yp + 6.25}]
+via2 -1.2 [expr {$yp + 7.0}]
+via2 1.2 [expr {$yp + 6.0}]
+rect metal3 -1.35 [expr {$yp + 5.85}] -1.05 [expr {$yp + 7.0}]
+rect metal3 -1.35 [expr {$yp + 5.85}] 1.2 [expr {$yp + 6.15}]
+
+# G1 and G2 trade tracks on the axis, G2 stepping over in metal1
+rect metal2 -23.5 [expr {$yp - 6.55}] 0.15 [expr {$yp - 6.05}]
+rect metal2 -0.15 [expr {$yp - 7.55}] 0.15 [expr {$yp - 6.05}]
+rect metal2 -0.15 [expr {$yp - 7.55}] 23.5 [expr {$yp - 7.05}]
+rect metal2 -23.5 [expr {$yp - 7.55}] -0.41 [expr {$yp - 7.05}]
+rect metal2 0.41 [expr {$yp - 6.55}] 23.5 [expr {$yp - 6.05}]
+via1 -0.6 [expr {$yp - 7.3}]
+via1 0.6 [expr {$yp - 6.3}]
+rect metal1 -0.715 [expr {$yp - 7.3}] -0.485 [expr {$yp - 6.3}]
+rect metal1 -0.715 [expr {$yp - 6.415}] 0.715 [expr {$yp - 6.185}]
 pin D1 metal2 -23.5 [expr {$yp + 5.75}] -22.5 [expr {$yp + 6.25}]
 pin D2 metal2 -23.5 [expr {$yp + 6.75}] -22.5 [expr {$yp + 7.25}]
 pin TAIL metal1 -10.0 [expr {$yp + 8.085}] 10.0 [expr {$yp + 8.315}]
@@ -195,16 +235,15 @@ for {set i 0} {$i < 22} {incr i} {
     } else {
         set gate G2; set drain D2
     }
-    set inward [expr {$k < 10 ? 1 : -1}]
-    set xd [expr {$x + 0.645 * $inward}]
-    set xs [expr {$x - 0.645 * $inward}]
+    set xd [expr {$x + 0.645}]
+    set xs [expr {$x - 0.645}]
 
     rect metal1 [expr {$xs - 0.115}] [expr {$yp + 5.1}] [expr {$xs + 0.115}] [expr {$yp + 8.25}]
     rect metal1 [expr {$xd - 0.115}] [expr {$yp + 5.1}] [expr {$xd + 0.115}] [expr {$yp + 7.3}]
-    via1 $xd [expr {$yp + [dict get $drain_y $drain]}]
+    via1 $xd [expr {$yp + [track $drain $xd $drain_nets $drain_tracks 0]}]
 
     rect metal1 [expr {$x - 0.15}] [expr {$yp - 7.55}] [expr {$x + 0.15}] [expr {$yp - 5.1}]
-    via1 $x [expr {$yp + [dict get $gate_y $gate]}]
+    via1 $x [expr {$yp + [track $gate $x $gate_nets $gate_tracks 0]}]
 }
 
 # OUTPUT
