@@ -265,7 +265,9 @@ def bench_func():
 def bench_startup(name="startup"):
     time, out, edges, level = clocked(f"{name}.txt")
     expected = GAIN_NOMINAL * level[-1]
-    print(f"settle_us = {settle_time(time, out, edges, SETTLE_TOLERANCE, expected) * 1e6:.3f}")
+    settled = settle_time(time, out, edges, SETTLE_TOLERANCE, expected)
+    plateau(time, out, edges, time[-1])
+    print(f"settle_us = {settled * 1e6:.3f}")
 
 
 def bench_step():
