@@ -62,14 +62,14 @@ XMPB PB PB VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 AD=1.45 AS=1.45 PD=10.6 PS=10
 
 * NMOS BIAS
 XMP2 NB PB VDD VDD sky130_fd_pr__pfet_01v8 W=20 L=4 nf=2 AD=2.9 AS=5.8 PD=20.6 PS=41.2 ; 5 uA
-XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 nf=2 AD=2.9 AS=5.8 PD=20.6 PS=41.2 ; 5 uA diode, the sink unit
+XMNB NB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 5 uA diode, the sink unit
 
 * NMOS CASCODE GATE
 XMP3 CN PB VDD VDD sky130_fd_pr__pfet_01v8 W=10 L=4 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 2.5 uA
 XMNC CN CN VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=4 AD=0.145 AS=0.145 PD=1.58 PS=1.58 ; narrow and long, puts the folding nodes near 0.3 V
 
 * PMOS CASCODE GATE
-XMN4 CP NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 2.5 uA
+XMN4 CP NB VSS VSS sky130_fd_pr__nfet_01v8 W=5 L=8 AD=1.45 AS=1.45 PD=10.6 PS=10.6 ; 2.5 uA
 XMPC CP CP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; puts the top sources about 0.17 V below VDD
 
 * WIRE ESTIMATES

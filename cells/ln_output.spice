@@ -31,7 +31,7 @@ XMND2 VBNAB VBNAB NX VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.
 XMND1 NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
 
 * PMOS LOOP REFERENCE
-XMNS VBPAB NB VSS VSS sky130_fd_pr__nfet_01v8 W=20 L=8 nf=2 AD=2.9 AS=5.8 PD=20.6 PS=41.2 ; 5 uA, 1x the NB diode
+XMNS VBPAB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 5 uA, 1x the NB diode
 XMPD2 VBPAB VBPAB PX VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
 XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
 

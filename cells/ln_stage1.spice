@@ -4,12 +4,12 @@
 * TAIL
 * One long device, because with 152 mV in at ss_cold only about 0.3 V is
 * left above TAIL and a cascoded tail would drop out.
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 20 uA, 4x the PB diode
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=4 nf=16 AD=23.2 AS=26.1 PD=165 PS=185 ; 40 uA, 32x the PB diode, for the noise floor
 
 * SINKS
 * Inside the demodulator, so their mismatch is chopped.
-XMS1 D1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=8 nf=6 AD=8.7 AS=11.6 PD=61.8 PS=82.3 ; 15 uA, 3x the NB diode, above the 10 uA a side of the pair
-XMS2 D2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=8 nf=6 AD=8.7 AS=11.6 PD=61.8 PS=82.3
+XMS1 D1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=8 nf=5 AD=8.7 AS=8.7 PD=61.7 PS=61.7 ; 25 uA, 5x the NB diode, 20 uA of the pair and 5 of the branch
+XMS2 D2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=8 nf=5 AD=8.7 AS=8.7 PD=61.7 PS=61.7
 
 * DEMODULATOR
 * Runs on overlapping PD1 and PD2, because it carries the cascode branches'
