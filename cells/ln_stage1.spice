@@ -24,12 +24,13 @@ XMC1 GNL CN SN1 VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 
 XMC2 GN CN XN  VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
 
 * TOP SOURCES
-* Low-threshold devices at the current density of the class-AB loop's
-* reference diode, so that the mirror's diode node GL sits where the loop
-* holds GP. Any difference between SP1 and XP reaches OUT unchopped through
-* their output conductance, so they are long.
-XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 5 uA, the W/L of the MPD1 unit
-XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103
+* Low-threshold devices sized so that the mirror's diode node GL sits on GP
+* with 15 to 30 mV in, where the trim is taken. Any difference between SP1 and
+* XP reaches OUT unchopped through their output conductance. At ff and 100 C
+* the stack below VDD - GP leaves only about 70 mV of saturation margin to
+* each of them and the PMOS cascodes, so they are long for a low gds there.
+XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=136 L=8 nf=8 AD=19.7 AS=24.7 PD=138 PS=173 ; 5 uA, GL on GP at the trim levels
+XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=136 L=8 nf=8 AD=19.7 AS=24.7 PD=138 PS=173
 
 * TOP SWITCH SET
 * pfet, because an nfet at VDD - 0.2 V does not conduct. Same driver as

@@ -1,0 +1,134 @@
+#!/usr/bin/env python3
+"""Unchopped offset of ln_amp from operating points in each held clock phase, outside CI."""
+import argparse
+import os
+import re
+import subprocess
+import sys
+import tempfile
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "trim"))
+import measure  # noqa: E402
+import tester  # noqa: E402
+
+CELLS = ["ln_core", "ln_clkgen", "ln_stage1", "ln_output", "ln_bias", "ln_trimdac"]
+PROBES = {
+    "xmp3": ("xstage1.xmp3", "pfet_01v8_lvt"),
+    "xmp4": ("xstage1.xmp4", "pfet_01v8_lvt"),
+    "xmc3": ("xstage1.xmc3", "pfet_01v8_lvt"),
+    "xmc4": ("xstage1.xmc4", "pfet_01v8_lvt"),
+    "xms1": ("xstage1.xms1", "nfet_01v8"),
+    "xmc1": ("xstage1.xmc1", "nfet_01v8"),
+    "xmc2": ("xstage1.xmc2", "nfet_01v8"),
+}
+NODES = ["xdut.xstage1.t1", "xdut.xstage1.t2", "xdut.xstage1.sp1", "xdut.xp", "xdut.gl", "xdut.gp", "xdut.cp",
+         "xdut.xstage1.sn1", "xdut.xn", "xdut.gnl", "xdut.gn"]
+
+DECK = """held-phase operating points of ln_amp
+.include "{header}"
+.include "{netlist}"
+.include "{amp}"
+Vdd VDD 0 {vdd}
+Vrefsup REFSUP 0 1.8
+Iref REFSUP IREF 5u
+Vin SRC 0 {low}
+Rsource SRC INP {source}
+Rreturn INN 0 0.5
+Cload OUT 0 10p
+Vclk CLKD 0 {vdd}
+Rclk CLKD CLK 100
+Vcode CODE 0 0
+{code_resistors}
+Xdut VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
+.control
+set numdgt=12
+{steps}
+.endc
+.end
+"""
+
+
+def probe_lines(tag):
+    lines = []
+    for name, (path, model) in PROBES.items():
+        device = f"@m.xdut.{path}.msky130_fd_pr__{model}"
+        lines.append(f"let margin = {device}[vds] - {device}[vdsat]")
+        lines.append(f"let gds = {device}[gds]")
+        lines.append(f"echo \"probe {tag} {name} $&{device}[vds] $&{device}[vdsat] $&gds\"")
+    lines.append("echo \"nodes " + tag + " " + " ".join(f"$&v({node})" for node in NODES) + "\"")
+    return lines
+
+
+def control_steps(temperatures, levels, probe):
+    lines = []
+    for temp in temperatures:
+        lines.append(f"option temp={temp}")
+        for phase, clock in (("high", "{vdd}"), ("low", "0")):
+            lines.append(f"alter vclk dc = {clock}")
+            for level in levels:
+                lines.append(f"alter vin dc = {level}")
+                lines.append("op")
+                lines.append(f"echo \"out {temp} {phase} {level} $&v(out)\"")
+                if probe and level == levels[0]:
+                    lines.extend(probe_lines(f"{temp} {phase}"))
+                lines.append("destroy all")
+    return lines
+
+
+def run(args):
+    work = tempfile.mkdtemp(prefix="held_phase_", dir=os.environ.get("TMPDIR", "/tmp"))
+    netlist = os.path.join(work, "cells.spice")
+    with open(netlist, "w") as out:
+        for cell in CELLS:
+            out.write(open(os.path.join(args.cells, f"{cell}.spice")).read() + "\n")
+    header = tester.kit_header(os.path.join(work, "header.spice"), corner=args.corner, vdd=args.vdd,
+                               seed=args.seed, mismatch=args.seed > 0)
+    pins = ["SIGN"] + [f"MAG{bit}" for bit in range(7)]
+    steps = control_steps(args.temps, [measure.LOW_INPUT, measure.HIGH_INPUT], args.probe)
+    steps = [line.replace("{vdd}", f"{args.vdd}") for line in steps]
+    deck = DECK.format(header=header, netlist=netlist, amp=os.path.abspath(os.path.join(args.cells, "ln_amp.spice")),
+                       vdd=args.vdd, low=measure.LOW_INPUT, source=measure.TESTER_OHMS,
+                       code_resistors="\n".join(f"R{pin.lower()} CODE {pin} 100" for pin in pins), steps="\n".join(steps))
+    path = os.path.join(work, "held.sp")
+    open(path, "w").write(deck)
+    result = subprocess.run(["ngspice", "-b", path], cwd=work, capture_output=True, text=True, timeout=1200)
+    return result.stdout
+
+
+def report(text, args):
+    levels = {}
+    for temp, phase, level, out in re.findall(r"^out (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        levels[(float(temp), phase, float(level))] = float(out)
+    if len(levels) != 4 * len(args.temps):
+        raise SystemExit(f"held_phase_offset: {len(levels)} operating points, expected {4 * len(args.temps)}")
+    for temp in args.temps:
+        offsets = []
+        for phase in ("high", "low"):
+            low = levels[(temp, phase, measure.LOW_INPUT)]
+            high = levels[(temp, phase, measure.HIGH_INPUT)]
+            gain = (high - low) / (measure.HIGH_INPUT - measure.LOW_INPUT)
+            offsets.append((2 * low - high) / gain)
+        print(f"{args.corner} {args.vdd} V {temp:g} C seed {args.seed}: clock high {offsets[0] * 1e6:+9.2f} uV, "
+              f"clock low {offsets[1] * 1e6:+9.2f} uV, mean {(offsets[0] + offsets[1]) / 2 * 1e6:+8.2f} uV")
+    for tag, name, vds, vdsat, gds in re.findall(r"^probe (\S+ \S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
+        print(f"  {tag:10s} {name}: vds {float(vds):+.4f} V, vdsat {float(vdsat):+.4f} V, "
+              f"margin {abs(float(vds)) - abs(float(vdsat)):+.4f} V, gds {float(gds) * 1e6:.3f} uS")
+    for tag, values in re.findall(r"^nodes (\S+ \S+) (.*)$", text, re.M):
+        pairs = ", ".join(f"{node.split('.')[-1]} {float(value):.4f}" for node, value in zip(NODES, values.split()))
+        print(f"  {tag:10s} {pairs}")
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--corner", default="ff")
+    parser.add_argument("--vdd", type=float, default=1.8)
+    parser.add_argument("--temps", type=float, nargs="+", default=[27.0, 100.0])
+    parser.add_argument("--seed", type=int, default=0, help="mismatch seed; 0 runs without mismatch")
+    parser.add_argument("--probe", action="store_true")
+    parser.add_argument("--cells", default="cells")
+    args = parser.parse_args()
+    report(run(args), args)
+
+
+if __name__ == "__main__":
+    main()
