@@ -13,11 +13,14 @@ XMS2 D2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=8 nf=5 AD=8.7 AS=8.7 PD=61.7 P
 
 * DEMODULATOR
 * Runs on overlapping PD1 and PD2, because it carries the cascode branches'
-* DC current and must never open.
-XD1 D1 PD1 XN  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; under 1 kOhm at 0.3 V
-XD2 D2 PD1 SN1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XD3 D1 PD2 SN1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XD4 D2 PD2 XN  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* DC current and must never open. This set and the top set are kept small.
+* Their edge charge lands on SN1 and SP1 without the Miller caps that XN and
+* XP carry, so the branches settle differently after each edge and OUT gains
+* a one-sided transient (+3.5 uV of offset at tt with 4/0.35 and 16/0.35).
+XD1 D1 PD1 XN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; about 1 kOhm at 0.3 V, little channel charge
+XD2 D2 PD1 SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD3 D1 PD2 SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD4 D2 PD2 XN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * NMOS CASCODES
 XMC1 GNL CN SN1 VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7 ; 5 uA, weak inversion for headroom
@@ -35,10 +38,10 @@ XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=136 L=8 nf=8 AD=19.7 AS=24.7 PD
 * TOP SWITCH SET
 * pfet, because an nfet at VDD - 0.2 V does not conduct. Same driver as
 * the demodulator, so both sets swap together.
-XT1 T1 PD1_N SP1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6 ; under 1 kOhm on
-XT2 T2 PD1_N XP  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
-XT3 T1 PD2_N XP  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
-XT4 T2 PD2_N SP1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
+XT1 T1 PD1_N SP1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; about 1.5 kOhm on, little channel charge
+XT2 T2 PD1_N XP  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XT3 T1 PD2_N XP  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XT4 T2 PD2_N SP1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * PMOS CASCODES
 * The left branch closes the top mirror through its cascode, and carries a
