@@ -29,11 +29,12 @@ XMC2 GN CN XN  VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 P
 * TOP SOURCES
 * Low-threshold devices sized so that the mirror's diode node GL sits on GP
 * with 15 to 30 mV in, where the trim is taken. Any difference between SP1 and
-* XP reaches OUT unchopped through their output conductance. At ff and 100 C
-* the stack below VDD - GP leaves only about 70 mV of saturation margin to
-* each of them and the PMOS cascodes, so they are long for a low gds there.
-XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=136 L=8 nf=8 AD=19.7 AS=24.7 PD=138 PS=173 ; 5 uA, GL on GP at the trim levels
-XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=136 L=8 nf=8 AD=19.7 AS=24.7 PD=138 PS=173
+* XP reaches OUT unchopped through their output conductance, and at ff and
+* 100 C the stack below VDD - GP leaves only about 60 mV of saturation margin
+* to each of them and the PMOS cascodes. L stays at 4 um, because their gate
+* area sets the mirror pole at GL (L = 8 um cost 12 degrees of phase margin).
+XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=4 nf=4 AD=9.86 AS=14.8 PD=69.2 PS=104 ; 5 uA, GL on GP at the trim levels
+XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=4 nf=4 AD=9.86 AS=14.8 PD=69.2 PS=104
 
 * TOP SWITCH SET
 * pfet, because an nfet at VDD - 0.2 V does not conduct. Same driver as
