@@ -68,7 +68,10 @@ def control_steps(temperatures, levels, probe):
             for level in levels:
                 lines.append(f"alter vin dc = {level}")
                 lines.append("op")
-                lines.append(f"echo \"out {temp} {phase} {level} $&v(out)\"")
+                # echo keeps 6 digits, print keeps numdgt
+                lines.append(f"echo \"out {temp} {phase} {level}\"")
+                lines.append("let out_value = v(out)")
+                lines.append("print out_value")
                 if probe and level == levels[0]:
                     lines.extend(probe_lines(f"{temp} {phase}"))
                 lines.append("destroy all")
@@ -95,21 +98,55 @@ def run(args):
     return result.stdout
 
 
+class HeldPhaseError(Exception):
+    pass
+
+
+def operating_points(text):
+    """OUT of each operating point, keyed by (temperature, phase, input), from the run's echo and print lines."""
+    points = {}
+    key = None
+    for line in text.splitlines():
+        fields = line.split()
+        if line.startswith("out "):
+            try:
+                key = (float(fields[1]), fields[2], float(fields[3]))
+            except (IndexError, ValueError):
+                raise HeldPhaseError(f"garbled line: {line.strip()!r}") from None
+            if key[1] not in ("high", "low") or len(fields) != 4:
+                raise HeldPhaseError(f"garbled line: {line.strip()!r}")
+        elif line.startswith("out_value"):
+            if key is None:
+                raise HeldPhaseError(f"value with no operating point: {line.strip()!r}")
+            try:
+                points[key] = float(fields[2])
+            except (IndexError, ValueError):
+                raise HeldPhaseError(f"garbled line: {line.strip()!r}") from None
+            key = None
+    return points
+
+
+def phase_offsets(points, temp, low=measure.LOW_INPUT, high=measure.HIGH_INPUT):
+    """Input-referred intercept in each held phase and their mean, in volts."""
+    offsets = []
+    for phase in ("high", "low"):
+        try:
+            out_low, out_high = points[(temp, phase, low)], points[(temp, phase, high)]
+        except KeyError:
+            raise HeldPhaseError(f"no operating point at {temp:g} C, clock {phase}") from None
+        gain = (out_high - out_low) / (high - low)
+        if not gain > 0:
+            raise HeldPhaseError(f"gain {gain:.4g} at {temp:g} C, clock {phase}")
+        offsets.append((2 * out_low - out_high) / gain)
+    return offsets[0], offsets[1], (offsets[0] + offsets[1]) / 2
+
+
 def report(text, args):
-    levels = {}
-    for temp, phase, level, out in re.findall(r"^out (\S+) (\S+) (\S+) (\S+)$", text, re.M):
-        levels[(float(temp), phase, float(level))] = float(out)
-    if len(levels) != 4 * len(args.temps):
-        raise SystemExit(f"held_phase_offset: {len(levels)} operating points, expected {4 * len(args.temps)}")
+    points = operating_points(text)
     for temp in args.temps:
-        offsets = []
-        for phase in ("high", "low"):
-            low = levels[(temp, phase, measure.LOW_INPUT)]
-            high = levels[(temp, phase, measure.HIGH_INPUT)]
-            gain = (high - low) / (measure.HIGH_INPUT - measure.LOW_INPUT)
-            offsets.append((2 * low - high) / gain)
-        print(f"{args.corner} {args.vdd} V {temp:g} C seed {args.seed}: clock high {offsets[0] * 1e6:+9.2f} uV, "
-              f"clock low {offsets[1] * 1e6:+9.2f} uV, mean {(offsets[0] + offsets[1]) / 2 * 1e6:+8.2f} uV")
+        high, low, mean = phase_offsets(points, temp)
+        print(f"{args.corner} {args.vdd} V {temp:g} C seed {args.seed}: clock high {high * 1e6:+9.2f} uV, "
+              f"clock low {low * 1e6:+9.2f} uV, mean {mean * 1e6:+8.2f} uV")
     for tag, name, vds, vdsat, gds in re.findall(r"^probe (\S+ \S+) (\S+) (\S+) (\S+) (\S+)$", text, re.M):
         print(f"  {tag:10s} {name}: vds {float(vds):+.4f} V, vdsat {float(vdsat):+.4f} V, "
               f"margin {abs(float(vds)) - abs(float(vdsat)):+.4f} V, gds {float(gds) * 1e6:.3f} uS")
@@ -127,7 +164,10 @@ def main():
     parser.add_argument("--probe", action="store_true")
     parser.add_argument("--cells", default="cells")
     args = parser.parse_args()
-    report(run(args), args)
+    try:
+        report(run(args), args)
+    except HeldPhaseError as error:
+        raise SystemExit(f"held_phase_offset: {error}")
 
 
 if __name__ == "__main__":
