@@ -65,11 +65,12 @@ Change
 
 - The top sources went from W/L = 80/4 to 68/4, so that GL sits on GP with
   15 to 30 mV in. Both PMOS cascodes now get the same room at 100 C (56 and
-  70 mV), and SP1 - XP halved. W/L = 136/8 lowered their gds to 1.4 uS and
+  70 mV), and SP1 - XP halved. The cascodes' gain at 100 C is still low,
+  so the balance of GL on GP carries the fix. W/L = 136/8 lowered their gds to 1.4 uS and
   balanced the branches as well, but its 2200 um2 of gate at GL brought the
   mirror pole down and cost 12 degrees of phase margin.
-- With the 40 uA tail of the noise work, the pair's gm doubled, which halves
-  every unchopped current referred to the input.
+- With the 40 uA tail of the noise work, the pair's gm nearly doubled, which
+  about halves every unchopped current referred to the input.
 - The smaller demodulator and top switches against the edge transient add
   10 mV of drop under the top sources. This was measured in the margins
   above.
