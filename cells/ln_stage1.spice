@@ -4,40 +4,45 @@
 * TAIL
 * One long device, because with 152 mV in at ss_cold only about 0.3 V is
 * left above TAIL and a cascoded tail would drop out.
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 20 uA, 4x the PB diode
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=4 nf=16 AD=23.2 AS=26.1 PD=165 PS=185 ; 40 uA, 32x the PB diode, for the noise floor
 
 * SINKS
 * Inside the demodulator, so their mismatch is chopped.
-XMS1 D1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=8 nf=6 AD=8.7 AS=11.6 PD=61.8 PS=82.3 ; 15 uA, 3x the NB diode, above the 10 uA a side of the pair
-XMS2 D2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=60 L=8 nf=6 AD=8.7 AS=11.6 PD=61.8 PS=82.3
+XMS1 D1 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=8 nf=5 AD=8.7 AS=8.7 PD=61.7 PS=61.7 ; 25 uA, 5x the NB diode, 20 uA of the pair and 5 of the branch
+XMS2 D2 NB VSS VSS sky130_fd_pr__nfet_01v8 W=50 L=8 nf=5 AD=8.7 AS=8.7 PD=61.7 PS=61.7
 
 * DEMODULATOR
 * Runs on overlapping PD1 and PD2, because it carries the cascode branches'
-* DC current and must never open.
-XD1 D1 PD1 XN  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; under 1 kOhm at 0.3 V
-XD2 D2 PD1 SN1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XD3 D1 PD2 SN1 VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XD4 D2 PD2 XN  VSS sky130_fd_pr__nfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* DC current and must never open. This set and the top set are kept small.
+* Their edge charge lands on SN1 and SP1 without the Miller caps that XN and
+* XP carry, so the branches settle differently after each edge and OUT gains
+* a one-sided transient (+3.5 uV of offset at tt with 4/0.35 and 16/0.35).
+XD1 D1 PD1 XN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; about 1 kOhm at 0.3 V, little channel charge
+XD2 D2 PD1 SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD3 D1 PD2 SN1 VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
+XD4 D2 PD2 XN  VSS sky130_fd_pr__nfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * NMOS CASCODES
 XMC1 GNL CN SN1 VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7 ; 5 uA, weak inversion for headroom
 XMC2 GN CN XN  VSS sky130_fd_pr__nfet_01v8 W=40 L=4 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
 
 * TOP SOURCES
-* Low-threshold devices at the current density of the class-AB loop's
-* reference diode, so that the mirror's diode node GL sits where the loop
-* holds GP. Any difference between SP1 and XP reaches OUT unchopped through
-* their output conductance, so they are long.
-XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103 ; 5 uA, the W/L of the MPD1 unit
-XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=80 L=4 nf=8 AD=11.6 AS=14.5 PD=82.3 PS=103
+* Low-threshold devices sized so that the mirror's diode node GL sits on GP
+* with 15 to 30 mV in, where the trim is taken. Any difference between SP1 and
+* XP reaches OUT unchopped through their output conductance, and at ff and
+* 100 C the stack below VDD - GP leaves only about 60 mV of saturation margin
+* to each of them and the PMOS cascodes. L stays at 4 um, because their gate
+* area sets the mirror pole at GL (L = 8 um cost 12 degrees of phase margin).
+XMP3 T1 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=4 nf=4 AD=9.86 AS=14.8 PD=69.2 PS=104 ; 5 uA, GL on GP at the trim levels
+XMP4 T2 GL VDD VDD sky130_fd_pr__pfet_01v8_lvt W=68 L=4 nf=4 AD=9.86 AS=14.8 PD=69.2 PS=104
 
 * TOP SWITCH SET
 * pfet, because an nfet at VDD - 0.2 V does not conduct. Same driver as
 * the demodulator, so both sets swap together.
-XT1 T1 PD1_N SP1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6 ; under 1 kOhm on
-XT2 T2 PD1_N XP  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
-XT3 T1 PD2_N XP  VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
-XT4 T2 PD2_N SP1 VDD sky130_fd_pr__pfet_01v8 W=16 L=0.35 AD=4.64 AS=4.64 PD=32.6 PS=32.6
+XT1 T1 PD1_N SP1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; about 1.5 kOhm on, little channel charge
+XT2 T2 PD1_N XP  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XT3 T1 PD2_N XP  VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XT4 T2 PD2_N SP1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
 * PMOS CASCODES
 * The left branch closes the top mirror through its cascode, and carries a
