@@ -1,37 +1,14 @@
-* UNIT SOURCE GROUPS
-* Each bit is built from repeated 2.44 nA unit sources, so every bit ratio comes
-* from parallel copies of one device. A series MOS ladder does not divide by two
-* in the kit's pfet_01v8 model below moderate inversion, so none is used here.
+* LADDER SWITCHES
+* The ladder legs end in the switch sources, which sit one switch gate drop
+* above ground wherever the leg is steered.
 
-.subckt ln_trimdac_src2 D G VDD
-Xunit1 D G VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=10 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 20 um2 unit, 2.4 % sigma
-Xunit2 D G VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=10 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; 20 um2 unit, 2.4 % sigma
-.ends ln_trimdac_src2
-
-.subckt ln_trimdac_src4 D G VDD
-Xhalf1 D G VDD ln_trimdac_src2
-Xhalf2 D G VDD ln_trimdac_src2
-.ends ln_trimdac_src4
-
-.subckt ln_trimdac_src8 D G VDD
-Xhalf1 D G VDD ln_trimdac_src4
-Xhalf2 D G VDD ln_trimdac_src4
-.ends ln_trimdac_src8
-
-.subckt ln_trimdac_src16 D G VDD
-Xhalf1 D G VDD ln_trimdac_src8
-Xhalf2 D G VDD ln_trimdac_src8
-.ends ln_trimdac_src16
-
-.subckt ln_trimdac_src32 D G VDD
-Xhalf1 D G VDD ln_trimdac_src16
-Xhalf2 D G VDD ln_trimdac_src16
-.ends ln_trimdac_src32
-
-.subckt ln_trimdac_src64 D G VDD
-Xhalf1 D G VDD ln_trimdac_src32
-Xhalf2 D G VDD ln_trimdac_src32
-.ends ln_trimdac_src64
+.subckt ln_trimdac_switch VDD VSS TAP GATE_A GATE_C GATE_DUMP A C
++ switch_w=0.42 switch_l=0.2
+Xto_a A GATE_A TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; saturated down to A
+Xto_c C GATE_C TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; mirror of the A switch
+Xto_dump VSS GATE_DUMP TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; same size keeps TAP fixed
+Cwire_tap TAP VSS 2f ; wire estimate
+.ends ln_trimdac_switch
 
 * STEERING CELL
 * One bit: its cascode, then a switch each to A, C and the dump. Every switch
@@ -80,10 +57,74 @@ Xmirror_lower mirror_stack NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58
 Xmirror_cascode pgate NCAS mirror_source VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; same cascode unit as the reference
 
 * PMOS DIODE
-* 128 units carry the 312.5 nA, so one unit of the array carries 2.44 nA.
-* The diode cascode holds the diode units near the drain voltage of the array.
-Xdiode1 diode_drain pgate VDD ln_trimdac_src64
-Xdiode2 diode_drain pgate VDD ln_trimdac_src64
+* Eight segments carry the 312.5 nA, so each segment carries 16 LSB. A
+* segment is eight W = 4 um units: single devices of W = 8 um and wider have
+* several times the output conductance in the kit's model and drifted by
+* 0.5 % over supply and temperature.
+Xdiode1_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; 40 um2 unit, 2 LSB
+Xdiode1_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode1_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode2_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode3_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode4_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode5_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode6_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode7_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xdiode8_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 Xdiode_cascode pgate PCAS diode_drain VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 AD=4.64 AS=4.64 PD=32.58 PS=32.58 ; twice the bit 6 cascode
 
 * CASCODE BIAS
@@ -94,23 +135,102 @@ Xbias_tap_upper pcas NREF bias_stack VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 AD=0
 Xbias_tap_lower bias_stack NREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 AD=0.15 AS=0.15 PD=1.58 PS=1.58 ; stacked like the mirror unit
 Xbias_diode pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; threshold set by length
 
-* UNIT SOURCES
-Xsource6 source6 pgate VDD ln_trimdac_src64
-Xsource5 source5 pgate VDD ln_trimdac_src32
-Xsource4 source4 pgate VDD ln_trimdac_src16
-Xsource3 source3 pgate VDD ln_trimdac_src8
-Xsource2 source2 pgate VDD ln_trimdac_src4
-Xsource1 source1 pgate VDD ln_trimdac_src2
-Xsource0 source0 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=10 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; one unit, 2.44 nA
+* SEGMENT SOURCES
+Xsource6_1_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_1_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_2_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_3_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6_4_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_a source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_b source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_c source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_d source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_e source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_f source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_g source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_1_h source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_a source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_b source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_c source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_d source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_e source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_f source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_g source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource5_2_h source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_a source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_b source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_c source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_d source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_e source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_f source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_g source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource4_1_h source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_a ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_b ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_c ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_d ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_e ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_f ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_g ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xladder_source_1_h ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 
-* STEERING
+* SEGMENT STEERING
 Xsteer6 VDD VSS source6 pcas gate_a6 gate_c6 gate_dump6 A C ln_trimdac_steer cascode_w=8 switch_w=4
 Xsteer5 VDD VSS source5 pcas gate_a5 gate_c5 gate_dump5 A C ln_trimdac_steer cascode_w=4 switch_w=2
 Xsteer4 VDD VSS source4 pcas gate_a4 gate_c4 gate_dump4 A C ln_trimdac_steer cascode_w=2 switch_w=1
-Xsteer3 VDD VSS source3 pcas gate_a3 gate_c3 gate_dump3 A C ln_trimdac_steer cascode_w=1 switch_w=0.42
-Xsteer2 VDD VSS source2 pcas gate_a2 gate_c2 gate_dump2 A C ln_trimdac_steer cascode_w=0.5 switch_w=0.42
-Xsteer1 VDD VSS source1 pcas gate_a1 gate_c1 gate_dump1 A C ln_trimdac_steer cascode_w=0.42 switch_w=0.42
-Xsteer0 VDD VSS source0 pcas gate_a0 gate_c0 gate_dump0 A C ln_trimdac_steer cascode_w=0.42 switch_w=0.42
+Xladder_cascode ladder3 pcas ladder_source VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; the bit 4 cascode, same VDS on every segment
+
+* LADDER
+* One segment divided by a series and shunt ladder of identical units, all
+* gates at VSS. Units of W/L 1/20 keep the 16 LSB near moderate inversion,
+* where the kit's model divides most evenly.
+Xleg3_upper leg3 VSS ladder3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; ladder unit, 20 um2
+Xleg3_lower tap3 VSS leg3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xseries3 ladder2 VSS ladder3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg2_upper leg2 VSS ladder2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg2_lower tap2 VSS leg2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xseries2 ladder1 VSS ladder2 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg1_upper leg1 VSS ladder1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg1_lower tap1 VSS leg1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xseries1 ladder0 VSS ladder1 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg0_upper leg0 VSS ladder0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xleg0_lower tap0 VSS leg0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xend_upper end VSS ladder0 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; termination, always dumped
+Xend_lower end_tap VSS end VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
+Xend_dump VSS VSS end_tap VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.2 AD=0.1218 AS=0.1218 PD=1.42 PS=1.42 ; holds end_tap like a switch
+
+* LADDER STEERING
+Xswitch3 VDD VSS tap3 gate_a3 gate_c3 gate_dump3 A C ln_trimdac_switch
+Xswitch2 VDD VSS tap2 gate_a2 gate_c2 gate_dump2 A C ln_trimdac_switch
+Xswitch1 VDD VSS tap1 gate_a1 gate_c1 gate_dump1 A C ln_trimdac_switch
+Xswitch0 VDD VSS tap0 gate_a0 gate_c0 gate_dump0 A C ln_trimdac_switch
 
 * SIGN BUFFER
 Xsign_inv_p sign_n SIGN VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42 ; long L for low leakage
@@ -129,16 +249,14 @@ Xdecode0 VDD VSS MAG0 sign_n sign_b gate_a0 gate_c0 gate_dump0 ln_trimdac_decode
 
 * WIRE ESTIMATES
 Cwire_mirror mirror_source VSS 2f
-Cwire_pgate pgate VSS 40f ; runs across all 255 units
+Cwire_pgate pgate VSS 20f ; runs across 16 segments
 Cwire_diode diode_drain VSS 10f
 Cwire_pcas pcas VSS 10f
-Cwire_source6 source6 VSS 10f
-Cwire_source5 source5 VSS 6f
-Cwire_source4 source4 VSS 4f
-Cwire_source3 source3 VSS 3f
-Cwire_source2 source2 VSS 2f
-Cwire_source1 source1 VSS 2f
-Cwire_source0 source0 VSS 1f
+Cwire_source6 source6 VSS 6f
+Cwire_source5 source5 VSS 4f
+Cwire_source4 source4 VSS 3f
+Cwire_ladder_source ladder_source VSS 3f
+Cwire_ladder3 ladder3 VSS 3f
 Cwire_sign_n sign_n VSS 5f
 Cwire_sign_b sign_b VSS 5f
 

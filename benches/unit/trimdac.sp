@@ -152,48 +152,24 @@ repeat 2
       let const.idd_worst = idd
     end
 
-    * saturation margin of every unit group and cascode
-    let room = abs(@m.xdut.xsource0.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource0.msky130_fd_pr__pfet_01v8[vdsat])
+    * saturation margin of the segments, their cascodes and the ladder legs
+    let room = abs(@m.xdut.xsource6_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource6_1_a.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsteer0.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer0.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xsource5_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource5_1_a.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsource1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xsource4_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource4_1_a.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsteer1.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer1.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xladder_source_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xladder_source_1_a.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsource2.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource2.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer2.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer2.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsource3.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource3.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer3.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer3.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsource4.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource4.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsource5.xhalf1.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource5.xhalf1.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
@@ -201,11 +177,27 @@ repeat 2
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsource6.xhalf1.xhalf1.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource6.xhalf1.xhalf1.xhalf1.xhalf1.xhalf1.xunit1.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
-    let room = abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
+    let room = abs(@m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vdsat])
+    if room < const.margin
+      let const.margin = room
+    end
+    let room = abs(@m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vdsat])
+    if room < const.margin
+      let const.margin = room
+    end
+    let room = abs(@m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vdsat])
+    if room < const.margin
+      let const.margin = room
+    end
+    let room = abs(@m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vdsat])
+    if room < const.margin
+      let const.margin = room
+    end
+    let room = abs(@m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vdsat])
     if room < const.margin
       let const.margin = room
     end
