@@ -1,9 +1,9 @@
 * LADDER SWITCHES
-* The ladder legs end in the switch sources, which sit one switch gate drop
-* above ground wherever the leg is steered.
+* A ladder leg ends in the switch sources, one switch gate drop above ground
+* wherever the leg is steered, so its lower unit stays saturated.
 
 .subckt ln_trimdac_switch VDD VSS TAP GATE_A GATE_C GATE_DUMP A C
-+ switch_w=0.42 switch_l=0.2
++ switch_w=0.42 switch_l=0.2 ; at L = 0.15 um the switch has too little VSD at ff_hot
 Xto_a A GATE_A TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; saturated down to A
 Xto_c C GATE_C TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; mirror of the A switch
 Xto_dump VSS GATE_DUMP TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; same size keeps TAP fixed
@@ -208,9 +208,12 @@ Xsteer4 VDD VSS source4 pcas gate_a4 gate_c4 gate_dump4 A C ln_trimdac_steer cas
 Xladder_cascode ladder3 pcas ladder_source VDD sky130_fd_pr__pfet_01v8 W=2 L=0.15 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; the bit 4 cascode, same VDS on every segment
 
 * LADDER
-* One segment divided by a series and shunt ladder of identical units, all
-* gates at VSS. Units of W/L 1/20 keep the 16 LSB near moderate inversion,
-* where the kit's model divides most evenly.
+* One segment divided into 8, 4, 2 and 1 LSB by a series and shunt ladder of
+* identical units, gates at VSS and bulks at VDD. The kit's model divides
+* unevenly in weak inversion, so the units are narrow (W/L 1/20) to keep the
+* 16 LSB near moderate inversion. The ladder cascode runs out of VSD at
+* ss_cold; the segment then sees the ladder top, which sits within 25 mV of
+* the other segments' drains at that corner.
 Xleg3_upper leg3 VSS ladder3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58 ; ladder unit, 20 um2
 Xleg3_lower tap3 VSS leg3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
 Xseries3 ladder2 VSS ladder3 VDD sky130_fd_pr__pfet_01v8 W=1 L=20 AD=0.29 AS=0.29 PD=2.58 PS=2.58
@@ -249,7 +252,7 @@ Xdecode0 VDD VSS MAG0 sign_n sign_b gate_a0 gate_c0 gate_dump0 ln_trimdac_decode
 
 * WIRE ESTIMATES
 Cwire_mirror mirror_source VSS 2f
-Cwire_pgate pgate VSS 20f ; runs across 16 segments
+Cwire_pgate pgate VSS 20f ; runs across 128 units
 Cwire_diode diode_drain VSS 10f
 Cwire_pcas pcas VSS 10f
 Cwire_source6 source6 VSS 6f
