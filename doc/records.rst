@@ -51,3 +51,32 @@ most 1.6 uV in these seeds, and 1 % of the period (156 ns) by up to 25 uV.
 The CLK pin therefore requires high and low times equal within 10 ns, and a
 2 uV line for it belongs in both offset budgets. The trim is taken with the
 same clock as the part sees in use, so only a duty change after trim counts.
+
+Demodulator timing
+------------------
+
+`make demod-timing` (benches/unit/demod_timing.sp) takes the code-0
+intercept with a kit RC delay line moving the demodulator and top-switch
+phases late or early against the input chopper. One run at each corner, no
+mismatch, cells of the commit that added this record, core extracted:
+
+======== ============ ================= =================
+corner   nominal (uV) late (shift, uV)  early (shift, uV)
+======== ============ ================= =================
+tt       +0.87        10.1 ns, +3.34    -10.1 ns, +0.79
+ss_cold  +2.15        13.0 ns, +3.33    -13.0 ns, +1.49
+ff_hot   -5.35        8.4 ns, -3.07     -8.4 ns, -4.77
+======== ============ ================= =================
+
+A demodulator 8 to 13 ns late moves the offset by at most 2.5 uV, and early
+by at most 0.7 uV. The delay line's shift follows the corner, so it is not
+exactly 10 ns.
+
+Passives against transistors and skewed process
+-----------------------------------------------
+
+`make crossings` now also runs func, loop, clkgen and the output-stage
+operating point at ss with res and cap low (1.62 V, 0 C), ff with res and
+cap high (1.98 V, 100 C), and sf and fs at 1.62 V, 0 C and at 1.98 V, 100 C
+(scripts/crossings.toml). Its one run on these cells ended when the session
+did, part way through, and its table is not recorded yet.
