@@ -73,10 +73,29 @@ by at most 0.7 uV. The delay line's shift follows the corner, so it is not
 exactly 10 ns.
 
 Passives against transistors and skewed process
------------------------------------------------
+-------------------------------------------------
 
-`make crossings` now also runs func, loop, clkgen and the output-stage
-operating point at ss with res and cap low (1.62 V, 0 C), ff with res and
-cap high (1.98 V, 100 C), and sf and fs at 1.62 V, 0 C and at 1.98 V, 100 C
-(scripts/crossings.toml). Its one run on these cells ended when the session
-did, part way through, and its table is not recorded yet.
+`make crossings` also runs func, loop and clkgen, and an operating point of
+the output stage with CLK held and 75 mV in, at corners of its own
+(scripts/crossings.toml): ss with res and cap low at 1.62 V, 0 C, ff with
+res and cap high at 1.98 V, 100 C, and sf and fs at 1.62 V, 0 C and at
+1.98 V, 100 C. One run on the cells of the commit that added this record,
+core extracted (output_op with --schematic, because its probes name inner
+devices):
+
+========== ========== ======== ============= ============= ==========
+corner     func (%)   PM (deg) dead time (ns) overlap (ns) XMON (uA)
+========== ========== ======== ============= ============= ==========
+ss_rc_low  0.062      74.5     27.1          3.8           9.5
+ff_rc_high 0.075      76.4     34.7          1.6           18.2
+sf_cold    0.053      76.6     26.7          3.6           11.5
+fs_cold    0.054      73.9     35.1          3.2           9.7
+sf_hot     0.057      76.6     24.7          1.8           16.6
+fs_hot     0.166      73.3     32.0          1.8           16.0
+========== ========== ======== ============= ============= ==========
+
+XMON is the output NMOS current, the class-AB loop's least current at
+OUT = 0.75 V, where the PMOS (81 to 99 uA) also sources the network. No
+block stopped working and no row's limit was missed at these crossings. The
+same run repeated the supply and temperature crossings at the three corners
+with func from 0.045 to 0.094 % and margins from 72.9 to 77.4 degrees.
