@@ -180,3 +180,109 @@ Second review of the plan
        +code x Ilsb x 50 Ohm, and the trimmed and held offsets are read with
        1 mOhm of source resistance.
      - Row offset_trimmed; tests/test_trim.py (the 50/950 aim).
+
+Review of the first cut
+-----------------------
+
+The landed first cut was read and rerun by a reviewer who had no part in it.
+Each finding below was repaired or is listed in signoff/pending. Figures are
+from the sign-off run of the commit that added this section (core
+extracted, other blocks schematic) unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 21
+     - The dac bench falls back to gmin stepping at every code (100 to 250
+       CPU s a sample).
+     - CI time; hides a weak node
+     - Cause found, not fixed. The DC sweep starts each code from an
+       extrapolation in which the decode gates sit wrong for several
+       iterations; the steering taps, fed only by current sources, swing and
+       the closed loop leaves Newton's reach. Smooth ideal gates or a 10 MOhm
+       leak on each tap stop it, and neither is acceptable in the product.
+       138 to 195 CPU s a sample, listed as dac_gmin.
+     - cpu_s of the dac bench.
+   * - 22
+     - A listed parent would hide the drawn core's layout.
+     - blocks every row's extracted claim
+     - The configuration lists leaf blocks only, and the decks and the trim
+       fixture include cells/ln_amp.spice. The run's netlists folder holds
+       ln_core.spice extracted by Magic beside the schematics of the other
+       blocks.
+     - Every row of signoff/ledger_null.toml.
+   * - 23
+     - The specification names a MOS-ladder DAC; the first cut was a unit
+       array.
+     - text of the specification unmet
+     - The ladder's error follows inversion level with the model's body
+       effect (doc/attempts/dac_ladder-2.rst). The DAC is segmented: three
+       MSBs as unit-source segments and the four LSBs from a MOS ladder,
+       262 MOSFETs against 378. The departure for the MSBs stays listed.
+     - trim_step, trim_range, trim_monotonic, 8 seeds at every corner
+       (least step 1.35 uV).
+   * - 24
+     - Two periods a plateau carry 10 uV rms of intercept noise on a
+       tester.
+     - blocks offset_trimmed on silicon
+     - A tester must average 256 periods (4 ms) a plateau, which keeps the
+       intercept at 0.9 uV rms at 36 nV/rtHz inside a 3 uV line of the
+       trimmed budget. ngspice keeps 2, because its devices are silent in
+       transient.
+     - tests/test_trim.py: seeded white noise at the floor passes at 256
+       periods and fails at 2.
+   * - 25
+     - Held offset at ff_hot near the limit, thought to come from the top
+       sources at the edge of saturation.
+     - degrades offset_held
+     - Operating points refuted that part: the diode-side PMOS cascode lost
+       its margin at 100 C because GL sat above GP. Top sources at 68/4 put
+       GL on GP (doc/attempts/offset_held_stretch-1.rst).
+     - offset_held, worst 17.3 uV (ff_hot), and the stretch row met;
+       scripts/held_phase_offset.py.
+   * - 26
+     - Whole-period means hide a limit cycle, and the loop measure read only
+       the first unity crossing.
+     - measurement proves nothing about large-signal stability
+     - Every settled window is checked for OUT(t) - OUT(t - Tclk) below
+       1 mV rms, in the benches and in the trim; the phase margin is the
+       worst over every crossing; a held-phase 75, 150, 10 mV step row of
+       our own at every corner.
+     - tests/test_post.py and tests/test_trim.py with synthetic ringing;
+       row step_ringing.
+   * - 27
+     - startup passes an output stuck at a rail.
+     - measurement proves nothing
+     - The final period mean must lie within 1 % of the expected OUT. A row
+       of our own starts with IREF 20 us after the supply and code -68.
+     - tests/test_post.py (stuck at VDD and at 0); rows startup and
+       startup_late (50.8 us).
+   * - 28
+     - The trim rows never exercised codes beyond plus or minus 5.
+     - measurement proves nothing at realistic codes
+     - The trim fixture puts +150 uV on odd seeds and -150 uV on even ones
+       in series with INP, so codes near plus or minus 68 are trimmed. The
+       untrimmed figure leaves it out.
+     - Trim rows; tests/test_trim.py.
+   * - 29
+     - A systematic +5 uV of untrimmed offset from one-sided edge
+       transients.
+     - degrades the technique's effect
+     - Ideal switch sets in a scratch copy showed that the demodulator and
+       the top switch set inject with opposite signs, the top set
+       dominating. Smaller sets (2/0.15 and 4/0.35) cut the code-0 offset at
+       tt without mismatch from +6.2 to +1.0 uV.
+     - offset_untrimmed reported (0.07 to 7.0 uV).
+   * - 30
+     - Chopper nodes A and C, G1 and G2, D1 and D2 unequal by up to 4 % in
+       extracted wiring.
+     - degrades the chopper's balance
+     - The pairs trade tracks at the core's axis and the pair's drains all
+       face one side; the extracted pairs agree within 0.6 %.
+     - signoff extract; loop margins equal in both phases.

@@ -151,3 +151,48 @@ the demodulator patch no longer applied, because the demodulator switches
 had been resized after the patch was written. The patch was made again from
 the current cell and applied to a copy, where function_tt fails with OUT
 138 % off.
+
+Noise floor set by the sinks
+----------------------------
+
+At ff_hot the NMOS sinks gave 71 % of the input-referred noise power,
+because their gm (171 uS) exceeded that of the pair (133 uS). A 40 uA tail
+and sinks at twice the current density bring the floor to 23.9 nV/rtHz at
+ff_hot (was 36.1); see doc/attempts/noise-1.rst.
+
+One-sided edge transient
+------------------------
+
+The demodulator and top switch sets put their edge charge on SN1 and SP1,
+which carry no Miller capacitor, and on XN and XP, which do, so the branches
+settled differently after each edge and OUT gained +51 uV a period. Smaller
+switch sets cut the code-0 offset at tt from +6.2 to +1.0 uV.
+
+Held drift from the diode-side cascode
+--------------------------------------
+
+At ff and 100 C the diode-side PMOS cascode kept only 41 mV of margin,
+because GL sat 25 mV above GP. Top sources at 68/4 put GL on GP; the nominal
+drift fell from 15.7 to 3.5 uV.
+
+Wide PMOS segments drift
+------------------------
+
+DAC segment devices of W = 8 um and wider drifted 0.4 to 0.5 % over supply
+and temperature, because their output conductance in the kit's model is
+several times that of a 4 um unit. Each segment is eight 4 um units.
+
+Core layout
+-----------
+
+The first DRC run failed on mcon spacing and metal1 width at the corners of
+the resistor tap ring; its contacts now sit on the top and bottom sides
+only. Hard-coded A and C labels once landed on the wrong bus and LVS lost a
+resistor end; the labels now come from the bus table.
+
+Test offset of the wrong sign
+-----------------------------
+
+The first trim run with the test offset reported an untrimmed offset of
+292 uV: the source was wired with its nodes swapped, so +150 uV went in as
+-150 uV. The source's positive node now faces INP.
