@@ -141,7 +141,10 @@ Every point of the dac bench's code sweep falls back to gmin stepping, so a
 sample takes about 100 to 250 CPU seconds. Newton fails from the previous
 point only when the DAC is in the circuit; tighter or looser tolerances,
 more iterations and rshunt did not change that. KLU saves about a quarter.
-The cause inside the DAC is not found yet.
+The cause was found later: across a code step the sweep's extrapolated start
+puts the decode gates wrong for several iterations, and the current-fed
+steering taps swing the loop out of Newton's reach. No change that keeps the
+DAC's accuracy removed it, so the cost stands (listed as dac_gmin).
 
 Planted fault out of date
 -------------------------

@@ -10,9 +10,14 @@ production trim, reached by resistance balancing and a signed trim DAC: a
 chopper inputs see the same impedance and the switches split their charge
 alike.
 
-This is the first cut: every analog block is hand-written transistor-level
-SPICE on the kit's devices, simulated as schematic. The core is not drawn
-yet, and the model and the trim control logic are not built.
+Every analog block is hand-written transistor-level SPICE on the kit's
+devices. The core (input chopper, input pair and resistor array) is drawn
+by layout/ln_core.tcl from the kit's Magic generators, 28391 um2, DRC and
+LVS clean, and every row simulates it extracted; the other blocks are
+simulated as schematics with estimated wire loads. The model and the trim
+control logic are not built yet.
+
+![Core layout](doc/ln_core_layout.png)
 
 ## Block diagram
 
@@ -36,8 +41,8 @@ yet, and the model and the trim control logic are not built.
 | ln_stage1 | cells/ln_stage1.spice | long-L tail, sinks, demodulator, cascodes, chopped top sources |
 | ln_output | cells/ln_output.spice | class-AB pair, Monticelli floating control, cascoded Miller caps |
 | ln_bias | cells/ln_bias.spice | IREF reference stack, cascode and mirror biases, no feedback loop |
-| ln_trimdac | cells/ln_trimdac.spice | cascoded 1:16 mirror, binary array of unit sources, bit and sign steering |
-| ln_amp | cells/ln_amp.spice | the analog top, with the core's estimated wire loads |
+| ln_trimdac | cells/ln_trimdac.spice | cascoded 1:16 mirror, three MSBs as unit-source segments, four LSBs from a MOS ladder, bit and sign steering |
+| ln_amp | cells/ln_amp.spice | the analog top |
 
 ## Ports of ln_amp
 
@@ -53,36 +58,51 @@ yet, and the model and the trim control logic are not built.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit 82aafcc
-(the same figures as the run of commit 9464267 before it), all from schematic
-simulation of the transistor-level cells with estimated
-wire loads (the core is not drawn, so no figure is from an extracted layout).
-Worst means the worst over the corners tt, ss_cold and ff_hot and over the
-mismatch seeds that the row asks for. Later commits changed documents only.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit dc9865f,
+with ln_core extracted from its layout and the other blocks as schematics.
+signoff's table labels every row "on the schematic"; the run's netlists
+folder shows ln_core.spice extracted by Magic. Worst is over tt, ss_cold and
+ff_hot and the mismatch seeds that the row asks for. Later commits changed
+documents only.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.050 % | tt | met |
-| function | at most 1 % | 0.123 % | ff_hot | met |
-| startup | at most 200 us | 19.5 us | tt | met |
-| phase_margin | at least 55 deg | 79.5 deg | ff_hot | met (core not extracted) |
-| offset_trimmed | at most 10 uV | 1.12 uV | ss_cold, seed 1 | met (core not extracted) |
-| offset_held | at most 40 uV | 27.0 uV | ff_hot, seed 5 | met |
-| offset_held_stretch | at most 20 uV | 27.0 uV | ff_hot, seed 5 | missed (stretch) |
-| offset_untrimmed | reported | 0.40 to 11.4 uV | 18 samples | reported |
-| trim_step | 1.6 to 3 uV | 1.95 to 2.61 uV | ff_hot | met |
-| trim_range | at least 200 uV | 248 uV | ff_hot, seed 2 | met |
-| trim_monotonic | at least 0 uV | 1.09 uV | ff_hot, seed 8 | met |
-| gain_error | at most 0.5 % | 0.170 % | ff_hot, seed 8 | met |
-| swing | at most 1 % | 0.136 % | ss_cold | met |
-| supply_current | at most 280 uA | 79.9 uA | tt | met |
-| noise | at most 30 nV/rtHz | 36.1 nV/rtHz | ff_hot | missed (stretch, an estimate from .noise) |
-| model_agreement | at most 4 uV | | | not built |
-| logic_bench, logic_reset | 0 | | | not built |
-| flow_setup, flow_hold, flow_routed | 0 | | | not built |
+| function_tt | at most 1 % | 0.053 % | tt | met |
+| function | at most 1 % | 0.093 % | ff_hot | met |
+| startup | at most 200 us | 19.5 us | every corner | met |
+| phase_margin | at least 55 deg | 72.9 deg | ff_hot | met |
+| offset_trimmed | at most 10 uV | 2.30 uV | ff_hot, seed 4 | met |
+| offset_held | at most 40 uV | 17.3 uV | ff_hot, seed 3 | met |
+| offset_held_stretch | at most 20 uV | 17.3 uV | ff_hot, seed 3 | met (stretch) |
+| offset_untrimmed | reported | 0.07 to 7.0 uV | 18 samples | reported |
+| trim_step | 1.6 to 3 uV | 1.95 to 2.61 uV | ff_hot, ss_cold | met |
+| trim_range | at least 200 uV | 248 uV | ff_hot, seed 5 | met |
+| trim_monotonic | at least 0 uV | 1.35 uV | ff_hot, seed 5 | met |
+| gain_error | at most 0.5 % | 0.208 % | ff_hot, seed 6 | met |
+| swing | at most 1 % | 0.116 % | ss_cold | met |
+| supply_current | at most 280 uA | 98.0 uA | tt | met |
+| noise | at most 30 nV/rtHz | 23.9 nV/rtHz | ff_hot | met (stretch, an estimate from .noise) |
+| step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | met |
+| startup_late (own) | at most 200 us | 50.8 us | tt | met |
+| model_agreement, logic and flow rows | | | | not built |
 
-That run ended SIGNOFF OPEN: the planted fault was caught, and every open
-item is in signoff/pending.
+The core's own configuration, signoff/ledger_null_core.toml, passed drc,
+lvs and phase_margin in the same run, with margins of 81.7, 82.7 and
+79.3 degrees at tt, ss_cold and ff_hot. The untrimmed offset of the
+schematic core was 0.2 to 6.3 uV at ff_hot (six seeds, trim bench, cells
+before extraction, doc/attempts/offset_held_stretch-1.rst) against 0.07 to
+7.0 uV extracted over all 18 samples; a whole schematic trim run of the
+final cells was not made.
+
+The trim puts +150 uV (odd seeds) or -150 uV (even seeds) in series with
+INP, so that every sample trims a code near plus or minus 68; the untrimmed
+figure is the amplifier's own, without it. In ngspice a plateau averages 2
+clock periods, because devices are silent in transient. A tester must
+average 256 periods (4 ms) a plateau, which keeps the intercept's noise at
+0.9 uV rms at the floor of 36 nV/rtHz.
+
+That run ended SIGNOFF OPEN: the planted demodulator fault and the planted
+layout fault were caught, and every open item is in signoff/pending.
 
 ## Sign-off
 
@@ -107,11 +127,16 @@ sign-off alone, `make blocks` the block benches of the clock generator and
 the DAC, and `make crossings` the shortest benches at the supply and
 temperature crossings outside CI.
 
-The whole CI run took 1799 s (30 minutes) on 8 cores, with the unit tests
-taking 86 s of it. The longest single
-runs are a trim sample (about 350 CPU seconds, 53 clock periods in one
-ngspice session) and a dac sample (about 100 to 250 CPU seconds, because
-every point of its code sweep falls back to gmin stepping).
+The whole CI run (`time bash .ci/run` on a clean clone of dc9865f) took
+1553 s on 8 cores and 183 CPU minutes of user time, over the 150-minute
+aim, so a 2-core machine needs about 95 minutes; this is listed in
+signoff/pending. The longest runs are a trim sample (about 400 to 550 CPU
+seconds), a dac sample (140 to 195 CPU seconds, because every point of its
+code sweep falls back to gmin stepping) and a gain sample (about 65 CPU
+seconds).
+
+`make layout` draws the core into build/gds (CI runs it before sign-off),
+`make demod-timing` and `make crossings` make the records of doc/records.rst.
 
 ## Layout of the repository
 
