@@ -6,54 +6,9 @@
 * so that the DAC's 1:16 mirror copies IREF through one mirror and IREF has a
 * path from the moment current arrives. The IREF pin is the cascode gate of
 * the DAC mirror and sits about 1.2 V above VSS.
-XREF1_UPPER NREF NREF REF_STACK1 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; the DAC mirror unit, 0.3 % sigma
-XREF1_LOWER REF_STACK1 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF1_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; the DAC cascode unit
-XREF2_UPPER NREF NREF REF_STACK2 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF2_LOWER REF_STACK2 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF2_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF3_UPPER NREF NREF REF_STACK3 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF3_LOWER REF_STACK3 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF3_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF4_UPPER NREF NREF REF_STACK4 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF4_LOWER REF_STACK4 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF4_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF5_UPPER NREF NREF REF_STACK5 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF5_LOWER REF_STACK5 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF5_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF6_UPPER NREF NREF REF_STACK6 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF6_LOWER REF_STACK6 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF6_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF7_UPPER NREF NREF REF_STACK7 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF7_LOWER REF_STACK7 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF7_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF8_UPPER NREF NREF REF_STACK8 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF8_LOWER REF_STACK8 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF8_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF9_UPPER NREF NREF REF_STACK9 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF9_LOWER REF_STACK9 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF9_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF10_UPPER NREF NREF REF_STACK10 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF10_LOWER REF_STACK10 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF10_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF11_UPPER NREF NREF REF_STACK11 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF11_LOWER REF_STACK11 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF11_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF12_UPPER NREF NREF REF_STACK12 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF12_LOWER REF_STACK12 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF12_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF13_UPPER NREF NREF REF_STACK13 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF13_LOWER REF_STACK13 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF13_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF14_UPPER NREF NREF REF_STACK14 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF14_LOWER REF_STACK14 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF14_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF15_UPPER NREF NREF REF_STACK15 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF15_LOWER REF_STACK15 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF15_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-XREF16_UPPER NREF NREF REF_STACK16 VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF16_LOWER REF_STACK16 NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58
-XREF16_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+XREF_UPPER NREF NREF REF_STACK VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=16 m=16 ; the DAC mirror unit, 0.3 % sigma each
+XREF_LOWER REF_STACK NREF VSS VSS sky130_fd_pr__nfet_01v8 W=2 L=20 AD=0.58 AS=0.58 PD=4.58 PS=4.58 mult=16 m=16
+XREF_CASCODE IREF IREF NREF VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=16 m=16 ; the DAC cascode unit
 
 * PMOS BIAS
 XMN1_UPPER PB NREF PB_STACK VSS sky130_fd_pr__nfet_01v8 W=8 L=20 nf=4 AD=1.16 AS=1.74 PD=9.16 PS=13.7 ; 1.25 uA, four mirror units

@@ -61,70 +61,9 @@ Xmirror_cascode pgate NCAS mirror_source VSS sky130_fd_pr__nfet_01v8 W=4 L=1 AD=
 * segment is eight W = 4 um units: single devices of W = 8 um and wider have
 * several times the output conductance in the kit's model and drifted by
 * 0.5 % over supply and temperature.
-Xdiode1_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; 40 um2 unit, 2 LSB
-Xdiode1_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode1_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode2_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode3_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode4_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode5_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode6_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode7_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_a diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_b diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_c diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_d diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_e diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_f diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_g diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xdiode8_h diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+* Units that share all four terminals are one instance, m sets their number
+* and the kit's mult scales their mismatch to the summed area.
+Xdiode diode_drain pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=64 m=64 ; 64 units of 40 um2, 2 LSB each
 Xdiode_cascode pgate PCAS diode_drain VDD sky130_fd_pr__pfet_01v8 W=16 L=0.15 AD=4.64 AS=4.64 PD=32.58 PS=32.58 ; twice the bit 6 cascode
 
 * CASCODE BIAS
@@ -136,70 +75,10 @@ Xbias_tap_lower bias_stack NREF VSS VSS sky130_fd_pr__nfet_01v8 W=0.5 L=20 AD=0.
 Xbias_diode pcas pcas VDD VDD sky130_fd_pr__pfet_01v8 W=2 L=5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; threshold set by length
 
 * SEGMENT SOURCES
-Xsource6_1_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_1_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_2_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_3_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_a source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_b source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_c source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_d source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_e source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_f source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_g source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource6_4_h source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_a source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_b source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_c source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_d source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_e source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_f source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_g source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_1_h source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_a source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_b source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_c source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_d source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_e source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_f source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_g source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource5_2_h source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_a source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_b source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_c source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_d source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_e source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_f source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_g source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xsource4_1_h source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_a ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_b ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_c ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_d ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_e ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_f ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_g ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
-Xladder_source_1_h ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58
+Xsource6 source6 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=32 m=32 ; four segments
+Xsource5 source5 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=16 m=16 ; two segments
+Xsource4 source4 pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=8 m=8 ; one segment
+Xladder_source ladder_source pgate VDD VDD sky130_fd_pr__pfet_01v8 W=4 L=10 AD=1.16 AS=1.16 PD=8.58 PS=8.58 mult=8 m=8 ; one segment for the ladder
 
 * SEGMENT STEERING
 Xsteer6 VDD VSS source6 pcas gate_a6 gate_c6 gate_dump6 A C ln_trimdac_steer cascode_w=8 switch_w=4

@@ -202,12 +202,13 @@ extracted, other blocks schematic) unless the row names another run.
      - The dac bench falls back to gmin stepping at every code (100 to 250
        CPU s a sample).
      - CI time; hides a weak node
-     - Cause found, not fixed. The DC sweep starts each code from an
-       extrapolation in which the decode gates sit wrong for several
-       iterations; the steering taps, fed only by current sources, swing and
-       the closed loop leaves Newton's reach. Smooth ideal gates or a 10 MOhm
-       leak on each tap stop it, and neither is acceptable in the product.
-       138 to 195 CPU s a sample, listed as dac_gmin.
+     - Not fixed. The first operating point needs gmin stepping with or
+       without the DAC, and after any point solved that way the next one
+       fails Newton even for a 0.1 uV input step; from a full nodeset input
+       steps converge but code steps still fail (doc/failures.rst). Units
+       sharing all terminals were merged into one instance with m and
+       mult, which cut a tt sample from 148 to 102 CPU s. Listed as
+       dac_gmin.
      - cpu_s of the dac bench.
    * - 22
      - A listed parent would hide the drawn core's layout.
@@ -286,3 +287,56 @@ extracted, other blocks schematic) unless the row names another run.
      - The pairs trade tracks at the core's axis and the pair's drains all
        face one side; the extracted pairs agree within 0.6 %.
      - signoff extract; loop margins equal in both phases.
+
+Review of the trim DAC as built
+-------------------------------
+
+The segmented DAC got its own review from a reviewer who had only the
+specification, the plan, cells/ln_trimdac.spice, its two benches and the
+dac measurement in benches/post.py. The reviewer ran the dac bench at tt,
+ss and ff with and without mismatch (two seeds at ss and ff), 36 seeds of
+the unit bench, and operating points of the whole amplifier at 1.62 V. No
+fault failed a row as the benches judge it. The three findings below held.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 31
+     - In ln_amp the DAC's mirror cascode has its gate on IREF, which sits
+       at 1.53 V at ss, 1.62 V, 0 C; the cascode is then left with 2.5 mV
+       across it (3 to 17 mV at 1.62 V at every process). Full scale moves
+       by -0.25 % from 1.8 V, 27 C to 1.62 V, 0 C (-0.21 % at tt, -0.18 %
+       at ff), where the unit bench, which biases the cascode from its own
+       stack at 0.98 V, shows 0.06 %.
+     - margin
+     - None yet. The drift is inside the plan's 0.3 % line and costs about
+       0.4 uV of held offset at code 68. A separate cascode bias about
+       0.25 V below IREF would restore it.
+     - Row offset_held (the trim holds the code at 1.62 V and 0 C on the
+       whole amplifier).
+   * - 32
+     - The step row judges the mean step of each sign; single steps under
+       mismatch reach 3.27 uV (ss, 47 to 48) and fall to 1.60 uV (ff, -52
+       to -51), so half the largest step is 1.64 uV against the plan's
+       1.3 uV quantisation line.
+     - margin
+     - None. The trim takes the better of two neighbouring codes by
+       measurement, and the trimmed total stays about 4.6 uV by the
+       budget. The dac bench now prints the largest step (step_max_uv) for
+       the record.
+     - Rows offset_trimmed and trim_step; dac.step_max_uv reported.
+   * - 33
+     - A dead lowest bit gives steps of exactly zero, which passes
+       trim_monotonic (smallest step at least 0) as well as trim_step and
+       trim_range.
+     - measurement proves nothing about a dead bit
+     - A row of our own, trim_least_step, asks the smallest step to be at
+       least a quarter of the mean step.
+     - tests/test_post.py (dead lowest bit, swapped sign); row
+       trim_least_step.

@@ -138,13 +138,26 @@ Slow DC sweep of the DAC bench
 ------------------------------
 
 Every point of the dac bench's code sweep falls back to gmin stepping, so a
-sample takes about 100 to 250 CPU seconds. Newton fails from the previous
-point only when the DAC is in the circuit; tighter or looser tolerances,
-more iterations and rshunt did not change that. KLU saves about a quarter.
-The cause was found later: across a code step the sweep's extrapolated start
-puts the decode gates wrong for several iterations, and the current-fed
-steering taps swing the loop out of Newton's reach. No change that keeps the
-DAC's accuracy removed it, so the cost stands (listed as dac_gmin).
+sample took about 100 to 250 CPU seconds. The first account blamed the
+DAC's decode alone. Runs on the drawn-core amplifier (tt, one seed) showed
+more than that. The first operating point needs gmin stepping from scratch,
+with or without the DAC in the circuit. After a point solved by gmin
+stepping, even a 0.1 uV step of the input fails Newton, under KLU and under
+Sparse, at reltol 1e-3 as at 1e-6 and with 300 iterations. Started from a
+nodeset of every node at the top and first level of ln_amp (Sparse only,
+since KLU refuses a nodeset), the same input steps converge in about 8
+iterations each, but code steps still fall back (197 of 255 points). A
+nodeset of a few round values on the class-AB gates (GN, GL, GP, GNL) did
+not help. A transient staircase of codes in place of the DC sweep took 86
+CPU s at reltol 1e-5 with errors of 2 uV at OUT, no better.
+
+What did help was the device count. Parallel units that share all four
+terminals (the DAC's 128 source and diode units, the bias's 16 reference
+units) became one instance each with m and the kit's mult, which scales
+their mismatch to the summed area. OUT agrees with the old netlist within
+0.02 uV at every code tried without mismatch, and a dac sample at tt went
+from 148 to 102 CPU s, a trim sample from 240 to 275 to 145 to 165 CPU s.
+The fallback itself stays (listed as dac_gmin).
 
 Planted fault out of date
 -------------------------
