@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings duty demod-timing clean layout layout-png
+.PHONY: all test amp signoff blocks crossings duty demod-timing balance-record clean layout layout-png
 
 all: test
 
@@ -54,3 +54,7 @@ duty:
 # Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
 demod-timing:
 	for corner in tt ss_cold ff_hot; do $(SIM) demod_timing --corner $$corner; done
+
+# Untrimmed offset over six seeds at typical with Rb in place and with Rb bypassed
+balance-record:
+	$(SIM) balance --corner tt --samples 6 -j 2 --out build/balance

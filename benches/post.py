@@ -227,6 +227,155 @@ def dac_figures(codes, out, gain):
         "range_pos": abs(offset[-1] - offset[zero]),
         "range_neg": abs(offset[zero] - offset[0]),
         "step_min": float(np.min(steps)),
+        "step_max": float(np.max(steps)),
+        # A dead bit leaves a step of exactly zero, which the monotonic row passes.
+        "least_ratio": float(np.min(steps) / ((offset[-1] - offset[0]) / len(steps))),
+    }
+
+
+# CLOCK GENERATOR
+
+CLKGEN_WAVES = ("VDD", "CLK", "PH1", "PH2", "PD1", "PD2", "PD1_N", "PD2_N")
+CLOCK_FALL_AFTER = 36e-6                 # edges of the third CLK fall
+CLOCK_RISE_AFTER = 28e-6                 # edges of the third CLK rise
+CLOCK_UP_AFTER = 12e-6                   # CLK rise one period earlier
+PH2_UP_AFTER = 20e-6                     # PH2 rise at the second CLK fall
+SUPPLY_WINDOW = (16.625e-6, 47.875e-6)   # two whole periods
+
+
+def edge_after(time, signal, level, rising, after):
+    """First crossing of level later than after, interpolated."""
+    edges = (rising_edges if rising else falling_edges)(time, signal, level)
+    later = edges[edges > after]
+    if len(later) == 0:
+        raise MeasureError(f"no {'rising' if rising else 'falling'} edge through {level:.3g} V "
+                           f"after {after * 1e6:g} us")
+    return float(later[0])
+
+
+def clkgen_figures(time, waves, supply_current):
+    """Phase timing of the clock generator at mid-supply, in s and fractions of a period.
+
+    waves maps each name of CLKGEN_WAVES to its samples; supply_current is
+    the current of the VDD source, negative when drawn."""
+    if np.any(np.diff(time) < 0):
+        raise MeasureError("time runs backwards")
+    level = float(np.median(waves["VDD"])) / 2
+    if not level > 0:
+        raise MeasureError("no supply")
+
+    def edge(name, rising, after):
+        return edge_after(time, waves[name], level, rising, after)
+
+    # At a CLK fall PH1 and PD1 fall while PH2 and PD2 rise.
+    fall_ph1 = edge("PH1", False, CLOCK_FALL_AFTER)
+    fall_pd2 = edge("PD2", True, CLOCK_FALL_AFTER)
+    fall_pd1 = edge("PD1", False, CLOCK_FALL_AFTER)
+    fall_ph2 = edge("PH2", True, CLOCK_FALL_AFTER)
+    fall_pd2n = edge("PD2_N", False, CLOCK_FALL_AFTER)
+    fall_pd1n = edge("PD1_N", True, CLOCK_FALL_AFTER)
+
+    rise_ph2 = edge("PH2", False, CLOCK_RISE_AFTER)
+    rise_pd1 = edge("PD1", True, CLOCK_RISE_AFTER)
+    rise_pd2 = edge("PD2", False, CLOCK_RISE_AFTER)
+    rise_ph1 = edge("PH1", True, CLOCK_RISE_AFTER)
+    rise_pd1n = edge("PD1_N", False, CLOCK_RISE_AFTER)
+    rise_pd2n = edge("PD2_N", True, CLOCK_RISE_AFTER)
+
+    clock_up = edge("CLK", True, CLOCK_UP_AFTER)
+    clock_up_next = edge("CLK", True, CLOCK_RISE_AFTER)
+    clock_down = edge("CLK", False, CLOCK_FALL_AFTER)
+    ph2_up = edge("PH2", True, PH2_UP_AFTER)
+    period = clock_up_next - clock_up
+    if not period > 0:
+        raise MeasureError("no clock period")
+
+    # Lead takes the earlier PD edge and lag the later one, so a negative
+    # overlap cannot hide an edge outside the PH gap.
+    lead = min(min(fall_pd1, fall_pd2) - fall_ph1, min(rise_pd1, rise_pd2) - rise_ph2)
+    lag = min(fall_ph2 - max(fall_pd1, fall_pd2), rise_ph1 - max(rise_pd1, rise_pd2))
+    skew = max(abs(fall_pd2n - fall_pd2), abs(fall_pd1n - fall_pd1),
+               abs(rise_pd1n - rise_pd1), abs(rise_pd2n - rise_pd2))
+    return {
+        "dead_fall": fall_ph2 - fall_ph1,
+        "dead_rise": rise_ph1 - rise_ph2,
+        "overlap_fall": fall_pd1 - fall_pd2,
+        "overlap_rise": rise_pd2 - rise_pd1,
+        "lead": lead,
+        "lag": lag,
+        "skew": skew,
+        "clk_duty": (clock_down - clock_up_next) / period,
+        "ph1_duty": (fall_ph1 - rise_ph1) / period,
+        "ph2_duty": (rise_ph2 - ph2_up) / period,
+        "idd": -window_average(time, supply_current, *SUPPLY_WINDOW),
+    }
+
+
+# TRIM DAC BLOCK
+
+DAC_CODES = np.arange(-127, 128)
+DAC_ZERO = 127                        # row of code 0
+HEADROOM_DEVICES = 12                 # vds, vdsat pairs after the three currents
+DRIFT_SUPPLIES = (1.62, 1.8, 1.98)
+DRIFT_TEMPERATURES = (0.0, 27.0, 100.0)
+DRIFT_REFERENCE = (1.8, 27.0)
+
+
+def code_rows(sweep, name):
+    """Rows of a code sweep in code order; each code -127..+127 exactly once."""
+    if sweep.ndim != 2 or sweep.shape[1] != 4 + 2 * HEADROOM_DEVICES:
+        raise MeasureError(f"{name}: expected {4 + 2 * HEADROOM_DEVICES} columns")
+    codes = np.rint(sweep[:, 0])
+    if np.any(np.abs(sweep[:, 0] - codes) > 1e-6) or sorted(codes) != list(DAC_CODES):
+        raise MeasureError(f"{name}: codes -127..+127 are not each present once")
+    return sweep[np.argsort(codes)]
+
+
+def headroom(sweep):
+    """Least |vds| - |vdsat| over the listed devices and every code."""
+    pairs = sweep[:, 4:].reshape(len(sweep), HEADROOM_DEVICES, 2)
+    return float(np.min(np.abs(pairs[:, :, 0]) - np.abs(pairs[:, :, 1])))
+
+
+def full_scale_drift(drift):
+    """Largest change of full scale over the supply and temperature grid,
+    relative to 1.8 V and 27 C (rows of temperature, supply, current)."""
+    found = {}
+    for temperature, supply, current in drift:
+        found[(round(float(supply), 3), round(float(temperature), 3))] = float(current)
+    needed = {(supply, temperature) for supply in DRIFT_SUPPLIES for temperature in DRIFT_TEMPERATURES}
+    if len(found) != len(drift) or set(found) != needed:
+        raise MeasureError("drift points are not each supply and temperature once")
+    reference = found[DRIFT_REFERENCE]
+    if reference == 0:
+        raise MeasureError("no full-scale current at 1.8 V and 27 C")
+    return max(abs(current / reference - 1) for current in found.values())
+
+
+def trimdac_figures(ground, lifted, drift):
+    """DAC block figures in A, V and fractions.
+
+    ground and lifted hold a row per code (code, i(vmeter_a), i(vmeter_c),
+    i(vsupply), then vds and vdsat of each headroom device) with A and C
+    returned to ground and to 0.16 V; drift holds the full-scale rows."""
+    ground, lifted = code_rows(ground, "ground sweep"), code_rows(lifted, "lifted sweep")
+    output = ground[:, 1] - ground[:, 2]
+    shifted = lifted[:, 1] - lifted[:, 2]
+    zero = DAC_ZERO
+    return {
+        "lsb_pos": (output[zero + 127] - output[zero]) / 127,
+        "lsb_neg": (output[zero] - output[zero - 127]) / 127,
+        "step_min": float(np.min(np.diff(output))),
+        "range_pos": output[zero + 127],
+        "range_neg": -output[zero - 127],
+        "idd": float(max(np.max(-ground[:, 3]), np.max(-lifted[:, 3]))),
+        "headroom_margin": min(headroom(ground), headroom(lifted)),
+        "return_shift": float(np.max(np.abs(shifted - output))),
+        "zero_leak": abs(ground[zero, 1]) + abs(ground[zero, 2]),
+        "drift": full_scale_drift(drift),
+        # Bit 6 against the other six bits and the next LSB, 0 when they match.
+        "msb_split": 2 * (output[zero + 64] - output[zero])
+        / (output[zero + 127] + output[zero + 1] - 2 * output[zero]) - 1,
     }
 
 
@@ -357,13 +506,42 @@ def bench_dac():
     print(f"range_uv = {figures['range_pos'] * 1e6:.3f}")
     print(f"range_uv = {figures['range_neg'] * 1e6:.3f}")
     print(f"step_min_uv = {figures['step_min'] * 1e6:.4f}")
+    print(f"step_max_uv = {figures['step_max'] * 1e6:.4f}")
+    print(f"least_step_ratio = {figures['least_ratio']:.4f}")
     print(f"dac gain {gain:.5f} V/V")
+
+
+def bench_clkgen():
+    data = read_columns(run_file("clkgen.txt"), 2 + len(CLKGEN_WAVES))
+    waves = dict(zip(CLKGEN_WAVES, data[:, 1:-1].T))
+    figures = clkgen_figures(data[:, 0], waves, data[:, -1])
+    for name in ("dead_fall", "dead_rise", "overlap_fall", "overlap_rise", "lead", "lag", "skew"):
+        print(f"{name}_ns = {figures[name] * 1e9:.3f}")
+    for name in ("clk_duty", "ph1_duty", "ph2_duty"):
+        print(f"{name}_pct = {figures[name] * 100:.4f}")
+    print(f"idd_ua = {figures['idd'] * 1e6:.5f}")
+
+
+def bench_trimdac():
+    width = 4 + 2 * HEADROOM_DEVICES
+    figures = trimdac_figures(read_columns(run_file("trimdac_ground.txt"), width),
+                              read_columns(run_file("trimdac_lifted.txt"), width),
+                              read_columns(run_file("trimdac_drift.txt"), 3))
+    for name in ("lsb_pos", "lsb_neg", "step_min", "range_pos", "range_neg"):
+        print(f"{name}_na = {figures[name] * 1e9:.4f}")
+    print(f"idd_ua = {figures['idd'] * 1e6:.5f}")
+    print(f"headroom_margin_v = {figures['headroom_margin']:.5f}")
+    print(f"return_shift_na = {figures['return_shift'] * 1e9:.6f}")
+    print(f"zero_leak_pa = {figures['zero_leak'] * 1e12:.3f}")
+    print(f"drift_pct = {figures['drift'] * 100:.5f}")
+    print(f"msb_split_pct = {figures['msb_split'] * 100:.5f}")
 
 
 BENCHES = {
     "func": bench_func, "startup": bench_startup, "gain": bench_gain, "swing": bench_swing,
     "idd": bench_idd, "loop": bench_loop, "noise": bench_noise, "dac": bench_dac,
     "step": bench_step, "demod_timing": bench_demod_timing, "startup_late": lambda: bench_startup("startup_late"),
+    "clkgen": bench_clkgen, "trimdac": bench_trimdac,
 }
 
 

@@ -99,3 +99,31 @@ OUT = 0.75 V, where the PMOS (81 to 99 uA) also sources the network. No
 block stopped working and no row's limit was missed at these crossings. The
 same run repeated the supply and temperature crossings at the three corners
 with func from 0.045 to 0.094 % and margins from 72.9 to 77.4 degrees.
+
+Resistance balancing
+--------------------
+
+`make balance-record` runs the balance bench (scripts/balance.py) at tt,
+27 C, 1.8 V for six mismatch seeds. For each seed it takes the code-0
+intercept through 50 Ohm with the core extracted, once as drawn and once
+with Rb bypassed by 1 mOhm across it in a copy of ln_amp, so that A sees the
+50 Ohm source alone while C still sees R1 || R2. No test offset is applied.
+One run, on the cells of the commit that added this record (the DAC and bias
+units already merged):
+
+====== ================== ==================
+seed   Rb in place (uV)   Rb bypassed (uV)
+====== ================== ==================
+1      -0.527             -0.854
+2      -5.383             -5.716
+3      -4.941             -5.271
+4      +3.959             +3.625
+5      +2.800             +2.473
+6      +0.545             +0.216
+====== ================== ==================
+
+Bypassing Rb moves every seed by -0.33 uV, the same within 0.01 uV, so the
+net DC current into the input nodes is about 0.4 nA (0.33 uV over the
+850 Ohm that bypassing removes). The spread over the seeds comes from the
+pair, the chopper and the stages after it, which resistance balancing does
+not address; the trim removes it.

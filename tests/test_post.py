@@ -360,6 +360,29 @@ def test_dac_figures_find_a_dip_wherever_it_is():
         assert figures["step_min"] == pytest.approx(-0.7e-6)
 
 
+def test_dac_figures_ratio_of_least_to_mean_step():
+    codes, out = dac_line(2.3e-6, 2.2e-6)
+    figures = post.dac_figures(codes, out, 10.0)
+    assert figures["step_max"] == pytest.approx(2.3e-6)
+    assert figures["least_ratio"] == pytest.approx(2.2 / 2.25, rel=1e-3)
+
+
+def test_dac_figures_dead_lowest_bit_gives_zero_ratio():
+    codes, out = dac_line(2.3e-6, 2.3e-6)
+    magnitude = np.abs(codes)
+    dead = np.sign(codes) * (magnitude - magnitude % 2)
+    figures = post.dac_figures(codes, 10.0 * 2.3e-6 * dead, 10.0)
+    assert figures["step_min"] == pytest.approx(0.0, abs=1e-15)
+    assert figures["least_ratio"] == pytest.approx(0.0, abs=1e-9)
+    assert figures["step_max"] == pytest.approx(4.6e-6)
+
+
+def test_dac_figures_swapped_sign_gives_negative_ratio():
+    codes, out = dac_line(2.3e-6, 2.3e-6)
+    figures = post.dac_figures(codes, np.where(codes < 0, -out, out), 10.0)
+    assert figures["least_ratio"] < 0
+
+
 def test_dac_figures_are_independent_of_row_order():
     codes, out = dac_line(2.3e-6, 2.2e-6)
     reverse = post.dac_figures(codes[::-1], out[::-1], 10.0)

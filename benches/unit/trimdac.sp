@@ -95,22 +95,20 @@ Rmag0 mag0_drive mag0 100
 .options klu
 
 .control
-let first = vector(255)
-let margin = 10
-let step_min = 1
-let idd_worst = 0
-let shift_worst = 0
+set wr_singlescale
+* Each operating point adds its own row to the file.
+set appendwrite
+* A vector of the const plot must exist before another plot can set it.
 let high = 0
-let leak = 0
-let drift = 0
-let reference = 0
 op
 let const.high = v(vdd)
 destroy all
 
 * CODE SWEEP
-* The first pass returns A and C to ground and the second to 0.16 V.
-set pass = 0
+* The first pass returns A and C to ground and the second to 0.16 V. Every row
+* holds the code, both meter currents, the supply current, then vds and vdsat
+* of the segments, their cascodes and the ladder legs.
+set sweep = trimdac_ground.txt
 repeat 2
   set index = 0
   repeat 255
@@ -145,93 +143,32 @@ repeat 2
     let level = magnitude * const.high
     alter vmag0 dc = $&level
     op
-
-    let output = i(vmeter_a) - i(vmeter_c)
-    let idd = -i(vsupply)
-    if idd > const.idd_worst
-      let const.idd_worst = idd
-    end
-
-    * saturation margin of the segments, their cascodes and the ladder legs
-    let room = abs(@m.xdut.xsource6_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource6_1_a.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsource5_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource5_1_a.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsource4_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsource4_1_a.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xladder_source_1_a.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xladder_source_1_a.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer5.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer5.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-    let room = abs(@m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vds]) - abs(@m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vdsat])
-    if room < const.margin
-      let const.margin = room
-    end
-
-    if $pass eq 0
-      let const.first[$index] = output
-      if $index gt 0
-        let step = output - const.first[$index - 1]
-        if step < const.step_min
-          let const.step_min = step
-        end
-      end
-      if $index eq 127
-        let const.leak = abs(i(vmeter_a)) + abs(i(vmeter_c))
-      end
-    else
-      let shift = abs(output - const.first[$index])
-      if shift > const.shift_worst
-        let const.shift_worst = shift
-      end
-    end
+    let code = $index - 127
+    setscale code
+    wrdata $sweep i(vmeter_a) i(vmeter_c) i(vsupply)
++ @m.xdut.xsource6.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsource6.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsource5.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsource5.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsource4.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsource4.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xladder_source.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xladder_source.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer6.xcascode.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer5.xcascode.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer5.xcascode.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xsteer4.xcascode.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xleg3_lower.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xleg2_lower.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xleg1_lower.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xleg0_lower.msky130_fd_pr__pfet_01v8[vdsat]
++ @m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vds] @m.xdut.xend_lower.msky130_fd_pr__pfet_01v8[vdsat]
     destroy all
     let next = $index + 1
     set index = "$&next"
   end
-  set pass = 1
+  set sweep = trimdac_lifted.txt
   alter vreturn dc = 0.16
 end
 alter vreturn dc = 0
 
 * SUPPLY AND TEMPERATURE DRIFT
-* Full scale at each supply and temperature extreme against 1.8 V and 27 C.
-let const.drift = 0
-let const.reference = 0
+* Full scale at each supply and temperature extreme, one row each.
 alter vsign dc = 0
 foreach supply 1.8 1.62 1.98
   alter vsupply dc = $supply
@@ -245,40 +182,12 @@ foreach supply 1.8 1.62 1.98
   foreach temperature 27 0 100
     option temp = $temperature
     op
-    let fullscale = i(vmeter_a)
-    if const.reference eq 0
-      let const.reference = fullscale
-    end
-    let change = abs(fullscale / const.reference - 1)
-    if change > const.drift
-      let const.drift = change
-    end
+    let temperature = $temperature
+    setscale temperature
+    wrdata trimdac_drift.txt v(vdd) i(vmeter_a)
     destroy all
   end
 end
-
-* FIGURES
-setplot const
-let lsb_pos = 1e9 * (first[254] - first[127]) / 127
-let lsb_neg = 1e9 * (first[127] - first[0]) / 127
-let range_pos = 1e9 * first[254]
-let range_neg = -1e9 * first[0]
-let step_least = 1e9 * step_min
-let idd_most = 1e6 * idd_worst
-let shift_most = 1e9 * shift_worst
-let leak_zero = 1e12 * leak
-let drift_percent = 100 * drift
-let split = 100 * (2 * (first[191] - first[127]) / (first[254] + first[128] - 2 * first[127]) - 1)
-echo "lsb_pos_na = $&lsb_pos"
-echo "lsb_neg_na = $&lsb_neg"
-echo "step_min_na = $&step_least"
-echo "range_pos_na = $&range_pos"
-echo "range_neg_na = $&range_neg"
-echo "idd_ua = $&idd_most"
-echo "headroom_margin_v = $&margin"
-echo "return_shift_na = $&shift_most"
-echo "zero_leak_pa = $&leak_zero"
-echo "drift_pct = $&drift_percent"
-echo "msb_split_pct = $&split"
+rusage
 .endc
 .end
