@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings duty demod-timing clean layout layout-png
+.PHONY: all test amp model signoff blocks crossings duty demod-timing clean layout layout-png
 
 all: test
 
@@ -12,6 +12,10 @@ test:
 # The whole amplifier, clocked, at typical
 amp:
 	$(SIM) func --corner tt
+
+# The model's agreement with the transistors, one corner after another
+model: build/gds/ln_core.gds
+	for corner in tt ss_cold ff_hot; do $(SIM) model --corner $$corner; done
 
 # Every row at every corner, as CI runs it
 signoff:
