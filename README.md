@@ -14,8 +14,9 @@ Every analog block is hand-written transistor-level SPICE on the kit's
 devices. The core (input chopper, input pair and resistor array) is drawn
 by layout/ln_core.tcl from the kit's Magic generators, 28391 um2, DRC and
 LVS clean, and every row simulates it extracted; the other blocks are
-simulated as schematics with estimated wire loads. The model and the trim
-control logic are not built yet.
+simulated as schematics with estimated wire loads. A real-number
+SystemVerilog model of ln_amp runs in Icarus Verilog with parameters from
+block simulations at each corner. The trim control logic is not built yet.
 
 ![Core layout](doc/ln_core_layout.png)
 
@@ -84,7 +85,8 @@ documents only.
 | noise | at most 30 nV/rtHz | 23.9 nV/rtHz | ff_hot | met (stretch, an estimate from .noise) |
 | step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | met |
 | startup_late (own) | at most 200 us | 50.8 us | tt | met |
-| model_agreement, logic and flow rows | | | | not built |
+| model_agreement | at most 4 uV | | | not in that run (see Model) |
+| logic and flow rows | | | | not built |
 
 The core's own configuration, signoff/ledger_null_core.toml, passed drc,
 lvs and phase_margin in the same run, with margins of 81.7, 82.7 and
@@ -104,6 +106,59 @@ average 256 periods (4 ms) a plateau, which keeps the intercept's noise at
 That run ended SIGNOFF OPEN: the planted demodulator fault and the planted
 layout fault were caught, and every open item is in signoff/pending.
 
+## Model
+
+model/ln_amp_model.sv is the real-number model that the logic bench and
+long records use. Voltages pass through 64-bit ports as $realtobits.
+
+    OUT = clip(GAIN (VINP - VINN + VOS0 + VTRIM) +- RIPPLE/2, OUT_LOW, OUT_HIGH)
+    VTRIM = +I(MAG) R_POS for SIGN = 0, -I(MAG) R_NEG for SIGN = 1
+    I(MAG) = sum of I_BITk over the set bits of MAG
+
+RIPPLE is added while CLK is high and subtracted while it is low. A
+positive code raises OUT, as in the transistors.
+
+| Parameter | Block simulation that gives it |
+|---|---|
+| GAIN | 1 + R2/R1, operating point of ln_core with R1 and R2 carrying the currents of a 15 mV input |
+| R_POS | Rb from the same operating point, plus the tester's 50 Ohm source |
+| R_NEG | R1 in parallel with R2, from the same operating point |
+| I_BIT0 to I_BIT6 | ln_trimdac fed by ln_bias, one bit on at a time over code 0, A and C held at the levels they take in ln_amp; the mean of the current into A (positive sign) and into C (negative sign) |
+| VOS0 | the tester's intercept of the whole amplifier at code 0 through 50 Ohm |
+| RIPPLE | OUT of ln_amp with CLK held high less OUT with CLK held low, 15 mV in |
+| OUT_LOW, OUT_HIGH | OUT of ln_amp overdriven to -50 mV and to 300 mV at the input |
+
+The model bench (model/model_bench.py, bench `model`) makes these
+simulations at the corner that signoff gives it, runs the model in Icarus
+through the tester's plateau procedure (15 and 30 mV, whole clock periods)
+and compares its intercept with the transistors' at codes -68, +40 and
++100. It prints the largest difference as err_uv. The three codes are
+nonzero, because VOS0 is the code-0 intercept itself. The parameters are
+printed in the run's log.
+
+Results of `signoff sim signoff/ledger_null.toml model --corner X` at
+commit a30d0cd, core extracted, other blocks schematic, no mismatch
+samples:
+
+| Corner | err_uv | Worst code | Transistor offset at -68, +40, +100 (uV) | CPU (s) |
+|---|---|---|---|---|
+| tt | 0.069 | -68 | -148.468, +93.608, +232.781 | 90.7 |
+| ss_cold | 0.062 | -68 | -164.947, +105.324, +260.096 | 86.9 |
+| ff_hot | 0.050 | +100 | -138.480, +77.801, +202.753 | 91.5 |
+
+Note that the nominal circuit is symmetric, so the two held phases give
+the same OUT within 1e-11 V and RIPPLE is zero at every corner. A ripple
+shows only with mismatch, and the model row runs without it. The block
+decks and the amplifier's transients are separate circuits, so under
+mismatch they would draw different samples. The bench is therefore
+meant for the row's nominal runs.
+
+The planted fault tests/faults/dac_switch_swap.patch swaps the A and C
+ports of the bit 3 ladder switch in ln_trimdac. With it applied to a copy
+of commit a30d0cd, the same command gave err_uv of 17.473, 19.603 and
+15.536 uV at tt, ss_cold and ff_hot, all at code +40. The faults check of a whole
+`signoff run` has not been run with it.
+
 ## Sign-off
 
 The project needs `signoff`, the project's sign-off tool, installed on the
@@ -120,6 +175,10 @@ On a fresh machine of this kind, from a clone:
 
     make amp     # the whole amplifier, clocked, at typical
     make test    # the unit tests of the trim script and the bench measurements
+    make model   # the model's agreement with the transistors at each corner
+
+The tests run the model in Icarus Verilog, so iverilog and vvp must be on
+the PATH; CI installs Debian's package where they are missing.
 
 `bash .ci/run` is what CI runs: the tests, then `signoff run` on each
 configuration in signoff/, then the pending list. `make signoff` runs the
@@ -146,6 +205,7 @@ seconds).
 | benches/ | plain ngspice decks, one a bench, and post.py, which turns what a deck writes into figures |
 | benches/unit/ | block benches judged by no row |
 | trim/ | the production trim: ln_trim.py drives ngspice as a tester would |
+| model/ | the real-number model of ln_amp, its Icarus plateau bench, and the bench that sets its parameters from block simulations |
 | tests/ | pytest tests, inputs in tests/cases/, planted faults in tests/faults/ |
 | signoff/ | the sign-off configuration, the locked limits and the pending list |
 | doc/ | the design review table, design failures, attempts and records |
