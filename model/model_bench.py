@@ -122,7 +122,7 @@ def read_model_run(text):
     times, values, windows = [], [], []
     for number, line in enumerate(text.splitlines(), start=1):
         fields = line.split()
-        if not fields or fields[0].startswith("$finish") or "$finish called" in line:
+        if not fields or "$finish called" in line:
             continue
         try:
             if fields[0] == "out" and len(fields) == 3:
