@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp signoff blocks crossings duty demod-timing clean layout layout-png
+.PHONY: all test amp signoff blocks crossings duty demod-timing clean layout layout-png logic-bench flow
 
 all: test
 
@@ -54,3 +54,21 @@ duty:
 # Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
 demod-timing:
 	for corner in tt ss_cold ff_hot; do $(SIM) demod_timing --corner $$corner; done
+
+# Trim control logic around the amplifier model in Icarus, in signoff's run
+# folder when signoff calls it
+LOGIC_DIR = $(or $(SIGNOFF_DIR),build/logic)
+LOGIC_SOURCES = benches/logic/ln_trim_ctrl_tb.sv rtl/ln_trim_ctrl.sv model/ln_amp_model.sv
+
+logic-bench:
+	mkdir -p $(LOGIC_DIR)
+	iverilog -g2012 -o $(LOGIC_DIR)/ln_trim_ctrl_tb.vvp -s ln_trim_ctrl_tb $(LOGIC_SOURCES) > $(LOGIC_DIR)/iverilog.log 2>&1 \
+		|| (cat $(LOGIC_DIR)/iverilog.log; exit 1)
+	vvp -n $(LOGIC_DIR)/ln_trim_ctrl_tb.vvp > $(LOGIC_DIR)/vvp.log 2>&1 || (cat $(LOGIC_DIR)/vvp.log; exit 1)
+	cat $(LOGIC_DIR)/vvp.log
+	grep -q '^unknown_outputs = [0-9]' $(LOGIC_DIR)/vvp.log
+	grep -q '^failures = [0-9]' $(LOGIC_DIR)/vvp.log
+
+# Trim control logic through the kit's OpenROAD flow, in build/flow
+flow:
+	$(MAKE) --no-print-directory -f flow/Makefile
