@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp model signoff blocks crossings duty demod-timing balance-record clean layout layout-png logic-bench flow
+.PHONY: all test amp model signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png logic-bench flow
 
 all: test
 
@@ -80,3 +80,12 @@ logic-bench:
 # Trim control logic through the kit's OpenROAD flow, in build/flow
 flow:
 	$(MAKE) --no-print-directory -f flow/Makefile
+
+# The macro's logic netlist from the flow's placed and routed cells; the
+# generated file is committed
+macro-netlist: flow
+	python3 scripts/macro_netlist.py build/flow/6_final.v cells/ledger_null.spice
+
+# The macro at typical: a code loaded through TRIM and TRIM_LOAD moves OUT
+macro: build/gds/ln_core.gds
+	$(SIM) macro --corner tt --out build/macro

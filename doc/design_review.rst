@@ -5,8 +5,7 @@ The plan was reviewed before any design work, and a second review of the
 plan followed. This table keeps each failing case that held, its severity,
 what was done, and the test or run that covers it. Figures are from
 schematic simulations of the first-cut transistors (kind models, no layout
-yet). Rows whose covering part is not built yet say so; they are listed in
-signoff/pending.
+yet); later rows name their own runs.
 
 Review of the plan
 ------------------
@@ -81,14 +80,16 @@ Review of the plan
    * - 8
      - The model's trim term had no resistance.
      - blocks model_agreement
-     - The model is not built yet; its description in signoff/pending
-       carries the rule (Rb + Rs and R1 || R2 from the same corner).
-     - Row model_agreement, later.
+     - The model's trim term is +I(code) (Rb + Rs) for positive codes and
+       -I(code) (R1 || R2) for negative ones, both from an operating point
+       of the extracted core at the corner's temperature.
+     - Row model_agreement at every corner; tests/test_model.py.
    * - 9
      - Agreement at code zero holds by construction.
      - measurement proves nothing
-     - As 8: three nonzero codes, one negative, when the model lands.
-     - Row model_agreement, later.
+     - VOS0 comes from the code-0 intercept, and agreement is judged at
+       codes -68, +40 and +100.
+     - Row model_agreement; planted fault dac_switch_swap.
    * - 10
      - MOS ladder terminations cannot sit at equal potential, and small
        weak-inversion units were non-monotonic.
@@ -114,9 +115,10 @@ Review of the plan
    * - 13
      - A TRIM_LOAD strobe shorter than a period is missed.
      - logic wrong
-     - The logic is not built yet; its description in signoff/pending
-       carries the port rule.
-     - Row logic_bench, later.
+     - The interface promises rejection only below 2 periods and loading
+       for strobes of 4 periods and more; the logic loads on the third
+       consecutive synchronised high.
+     - Row logic_bench (strobes of 0.25 to 12 periods at 32 phases).
    * - 14
      - reltol 1e-3 moves the intercept by 3.5 uV.
      - measurement wrong
@@ -154,11 +156,11 @@ Second review of the plan
    * - 17
      - The TRIM_LOAD timing lets a legal strobe capture a changing code.
      - logic wrong
-     - The logic is not built yet. Its description in signoff/pending
-       requires TRIM stable for 6 periods after the rise, capture once on the
-       third consecutive synchronised high, rejection promised only below 2
-       periods, and a bench that sweeps the strobe phase.
-     - Row logic_bench, later.
+     - TRIM must be stable from 1 period before the TRIM_LOAD rise to 6
+       periods after it; the load lands 4 to 5 periods after the rise, inside
+       that window, once a strobe.
+     - Row logic_bench (codes changed at the window's ends and inside it);
+       planted fault trim_load_second_high.
    * - 18
      - INN carries R1's current, so its wiring resistance adds to R1 (12.5 Ohm
        gives 1.1 % of gain error).
