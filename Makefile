@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp model signoff blocks crossings duty demod-timing balance-record clean layout layout-png
+.PHONY: all test amp model signoff blocks crossings duty demod-timing balance-record clean layout layout-png model-yield
 
 all: test
 
@@ -16,6 +16,12 @@ amp:
 # The model's agreement with the transistors, one corner after another
 model: build/gds/ln_core.gds
 	for corner in tt ss_cold ff_hot; do $(SIM) model --corner $$corner; done
+
+# Production trim of 1000 model parts drawn from a sign-off run's spreads
+VALUES ?= build/signoff/ledger_null/spec/values.csv
+
+model-yield:
+	python3 scripts/model_yield.py $(VALUES)
 
 # Every row at every corner, as CI runs it
 signoff:

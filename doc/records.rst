@@ -2,7 +2,8 @@ Records of runs outside CI
 ==========================
 
 These runs are make targets, kept out of CI for their length or because no
-locked row judges them. Every figure here is from the schematic.
+locked row judges them. Every figure here is from the schematic, except
+the trim yield, which is from the model.
 
 Supply and temperature crossings
 --------------------------------
@@ -127,3 +128,82 @@ net DC current into the input nodes is about 0.4 nA (0.33 uV over the
 850 Ohm that bypassing removes). The spread over the seeds comes from the
 pair, the chopper and the stages after it, which resistance balancing does
 not address; the trim removes it.
+
+Trim yield on the model
+-----------------------
+
+`make model-yield` (scripts/model_yield.py) draws 1000 parts of the
+real-number model with seed 1 from the spreads of signoff values.csv
+files, and trims each with trim() of trim/ln_trim.py. The tester on the
+model answers every plateau from Icarus. The parts that wait for a plateau
+at the same source resistance run together in one vvp run of
+model/ln_amp_yield_bench.sv, one ln_amp_model instance a part, so 1000
+parts take ten runs. Each plateau averages 256 clock periods
+(measure.TESTER_PERIODS) and carries seeded white noise at INP, one normal
+a plateau with the spread of a 256-period mean of the 36 nV/rtHz floor
+(0.40 uV rms, 0.9 uV on an intercept).
+
+================= ======================================================= ==================
+Model term        Drawn from                                              Value
+================= ======================================================= ==================
+VOS0              zero-mean normal with the rms of offset_untrimmed       4.200 uV rms
+I_BIT0 to I_BIT6  model defaults times one normal a part, with the mean   2.4415 nA, 0.284 %
+                  and spread of the LSB from trim_step (both signs)
+GAIN              10 V/V times one normal a part                          0.5 % rms
+held drift        zero-mean normal, variance mean(held^2 - trimmed^2)     8.457 uV rms
+================= ======================================================= ==================
+
+The inputs were the values.csv files of three partial runs of `signoff sim`
+on the schematic, none of them a sign-off: the trim bench at ff_hot
+(6 mismatch samples) and at tt (2 samples), and the dac bench at tt
+(2 samples). They hold no gain_error rows, so the gain error took the
+script's stated default, the specification's 0.5 %, as an rms. The output
+says so.
+
+We made one run of each column with these three files. The first is
+`make model-yield` as the trim runs in production. The second adds
+`--test-offset`, which puts the trim bench's 150 uV test input in series
+with INP, alternating in sign from part to part, so that every part trims a
+code near plus or minus 68 as in sign-off. Every figure is from the model.
+
+========================= ==================== ====================
+Figure                    production           150 uV test input
+========================= ==================== ====================
+trimmed below 10 uV       1000 of 1000         1000 of 1000
+held below 40 uV          1000 of 1000         1000 of 1000
+held below 20 uV          969 of 1000          970 of 1000
+trims failed              0                    0
+worst trimmed             4.504 uV, code +1    3.997 uV, code +70
+worst held                32.336 uV, code +2   31.319 uV, code -67
+worst untrimmed           15.228 uV            15.228 uV
+codes set                 -7 to +7             -75 to +74
+Icarus CPU                76 s                 86 s
+========================= ==================== ====================
+
+The trimmed and held figures are what the tester measures at the shunt, so
+each carries one intercept's noise. Part 926, the worst trimmed one, has a
+VOS0 of -0.60 uV. The noise of its verify plateaus moved it from code 0 to
++1, which leaves 1.6 uV in the model, and its measured offset was 4.5 uV.
+The held figures are set by the drift draw, so the two columns give nearly
+the same ones.
+
+What this run leaves out:
+
+- The model has no supply or temperature term. The held offset is the
+  trimmed one plus one drift draw a part, the same at all four held
+  conditions. Its spread comes from transistor samples that trimmed codes
+  near plus or minus 68 with the test input, so it contains the DAC's own
+  drift at those codes, also for the production column.
+- All seven bit currents of a part scale together, so the DAC has no
+  differential nonlinearity (trim_monotonic is not read), and positive and
+  negative codes differ only by R_POS against R_NEG. Rb and R1 || R2 are
+  900 Ohm in every part, with no resistor mismatch.
+- RIPPLE is zero, as in the model's nominal runs, and OUT_LOW and OUT_HIGH
+  are 0 and 1.8 V, which no plateau reaches.
+- The noise is the white floor of the ff_hot noise bench, an estimate from
+  .noise on the schematic. It has no 1/f part.
+- The spreads come from 8 trim samples and 2 dac samples on the schematic,
+  at two corners, with no ss_cold and nothing extracted. With so few
+  samples an rms is uncertain by about a quarter. No gain error row was
+  read.
+- No locked row judges this yield, and CI does not run it.

@@ -196,6 +196,8 @@ seconds).
 
 `make layout` draws the core into build/gds (CI runs it before sign-off),
 `make demod-timing` and `make crossings` make the records of doc/records.rst.
+`make model-yield VALUES="..."` trims 1000 model parts drawn from the spreads
+of the values.csv files given (by default the last sign-off run's).
 
 ## Layout of the repository
 
