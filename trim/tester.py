@@ -103,9 +103,11 @@ class Schedule:
     # ngspice's devices are silent in transient, so 2 periods repeat within
     # 0.45 uV here; a tester must average measure.TESTER_PERIODS.
     average: int = 2  # periods a plateau
-    # At reltol 1e-4 the first-cut schematic's intercept moved 0.9 uV between runs with 50 ns and 0.04 uV with 20 ns.
-    time_step: float = 20e-9
-    max_step: float = 20e-9
+    # With the resized switch sets and the core extracted, every intercept of a
+    # whole trim moved by at most 0.017 uV between 20 ns and 160 ns (tt seed 1,
+    # ff_hot seed 3), and a sample took 39 % less CPU time.
+    time_step: float = 160e-9
+    max_step: float = 160e-9
     period: float = measure.PERIOD
 
     def first_window(self):
