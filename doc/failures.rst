@@ -212,3 +212,18 @@ Test offset of the wrong sign
 The first trim run with the test offset reported an untrimmed offset of
 292 uV: the source was wired with its nodes swapped, so +150 uV went in as
 -150 uV. The source's positive node now faces INP.
+
+Trim code not loaded in the macro's mixed-signal run
+----------------------------------------------------
+
+`make macro` simulates cells/ledger_null.spice, the flow's placed cells as
+the kit's transistor netlists beside ln_amp, at tt: reset, then TRIM = +40
+and a 4-period TRIM_LOAD strobe. Under signoff's run the code never
+loaded, twice in a row (OUT moved 0.007 uV). The same deck run by hand
+loaded +40 and OUT moved by about 1 mV, which is 40 codes of 2.4 uV. The
+logic alone, on the same cells and an ideal 5 ns clock, misses captures of
+the two high_count flops: at 20 ns and at 2 ns steps the count stays at one
+for a period with its next state already at the D pins. The cause is not
+found; the RTL bench and the flow's static timing (hold slack 0.112 ns at
+the fast corner) pass. The run stays a make target that fails, and the
+macro's mixed-signal check is listed in signoff/pending.
