@@ -342,3 +342,24 @@ fault failed a row as the benches judge it. The three findings below held.
        least a quarter of the mean step.
      - tests/test_post.py (dead lowest bit, swapped sign); row
        trim_least_step.
+
+Findings of later runs
+----------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 34
+     - On the kit's transistor netlists of the flow's cells, the two
+       high_count flops miss captures, so the macro's mixed-signal run at
+       tt does not load its code under signoff.
+     - blocks the macro's trim load
+     - Not fixed; cause not found (doc/failures.rst). The RTL bench and the
+       flow's static timing pass.
+     - make macro; listed in signoff/pending as trim_logic.
