@@ -326,7 +326,8 @@ fault failed a row as the benches judge it. The three findings below held.
      - The step row judges the mean step of each sign; single steps under
        mismatch reach 3.27 uV (ss, 47 to 48) and fall to 1.60 uV (ff, -52
        to -51), so half the largest step is 1.64 uV against the plan's
-       1.3 uV quantisation line.
+       1.3 uV quantisation line. The sign-off run's largest step over 24
+       samples was 3.73 uV.
      - margin
      - None. The trim takes the better of two neighbouring codes by
        measurement, and the trimmed total stays about 4.6 uV by the

@@ -132,7 +132,7 @@ def ripple(run, folder):
     window = time >= start
     figure, axis = plt.subplots(figsize=SIZE)
     axis.plot((time[window] - start) * 1e6, (out[window] - 0.75) * 1e3)
-    axis.set_xlabel("time over the last three clock periods (us)")
+    axis.set_xlabel("time from the fourth-last rising CLK edge (us)")
     axis.set_ylabel("OUT - 0.75 V (mV)")
     axis.grid(alpha=0.3)
     save(figure, os.path.join(folder, "plot_ripple.png"))

@@ -1,0 +1,301 @@
+ledger-null datasheet
+=====================
+
+ledger-null is a chopper-stabilized current-sense amplifier for on-die
+power telemetry on SKY130. It amplifies the drop across a ground-return
+shunt by exactly 1 + R2/R1 = 10 into a class-AB rail-to-rail output for the
+telemetry ADC. Its input-referred offset is trimmed in production below
+10 uV by two means: resistance balancing, a 900 Ohm resistor Rb equal to
+R1 || R2 in series with INP so that both chopper inputs see the same
+impedance, and a signed 8-bit trim DAC that injects current into Rb for
+positive codes and into R1 || R2 for negative ones.
+
+The macro ledger_null holds the analog top ln_amp and the trim control
+logic. The core (input chopper, input pair and resistor array) is drawn in
+Magic from the kit's device generators; every other analog block is
+hand-written SPICE on the kit's devices, and the logic is placed and routed
+on sky130_fd_sc_hd by the kit's OpenROAD flow.
+
+.. image:: ln_core_layout.png
+   :width: 300
+
+Ports
+-----
+
+=============== ============ ==================================================
+Pin             Kind         Use
+=============== ============ ==================================================
+VDD, VSS        supply       1.62 to 1.98 V
+INP             analog in    shunt high side, 0 to 152 mV, through Rb
+INN             analog in    shunt low side; carries R1's current (up to 152 uA),
+                             so at most 0.5 Ohm to the shunt
+OUT             analog out   0.1 V to VDD - 0.1 V into 10 pF
+IREF            analog in    5 uA sourced into the pin
+CLK             digital in   64 kHz, high and low times equal within 10 ns
+RST_N           digital in   asserted low asynchronously, released on CLK
+TRIM[7:0]       digital in   trim code, two's complement
+TRIM_LOAD       digital in   load strobe for TRIM
+=============== ============ ==================================================
+
+Conditions
+----------
+
+=================== ===================================
+Supply              1.62 to 1.98 V
+Temperature         0 to 100 C
+Clock               64 kHz (15.625 us)
+Load                10 pF at OUT
+Trim                at 27 C and 1.8 V, through 50 Ohm
+=================== ===================================
+
+Loading a trim code
+-------------------
+
+TRIM must be stable from one CLK period before the TRIM_LOAD rise to six
+periods after it. The logic samples TRIM_LOAD through a two-flop
+synchroniser and loads the code on the third consecutive synchronised high,
+4 to 5 periods after the rise, once a strobe. A strobe shorter than 2
+periods never loads, and one of 4 periods or longer always does. Code -128
+is held at -127. After reset the code is 0, and a strobe high across the
+release of reset is ignored until TRIM_LOAD has been low.
+
+The production trim (trim/ln_trim.py) applies 15 mV and 30 mV through
+50 Ohm at code 0 and takes the offset as the intercept, measures the step at
+a second code, sets the nearest code and verifies it and its neighbour. A
+tester must average 256 clock periods (4 ms) a plateau, which keeps the
+intercept's noise at 0.9 uV rms at the measured floor.
+
+Results
+-------
+
+The figures below are from `signoff run` in `.ci/run` on a clean clone of
+commit bc8dd88, which ended SIGNOFF PASS for both configurations. ln_core is
+simulated extracted from its layout (signoff's table calls every analog row
+"on the schematic"; the run's netlists folder holds ln_core extracted by
+Magic), the other analog blocks as schematics with estimated wire loads.
+Worst is over tt, ss_cold and ff_hot and the mismatch seeds each row asks
+for. Rows marked "own" are the project's rows beside the specification's.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 18 16 18 26
+
+   * - Row
+     - Limit
+     - Worst
+     - Where
+     - From
+   * - function_tt
+     - at most 1 %
+     - 0.053 %
+     - tt
+     - transistors, core extracted
+   * - function
+     - at most 1 %
+     - 0.093 %
+     - ff_hot
+     - transistors, core extracted
+   * - startup
+     - at most 200 us
+     - 19.5 us
+     - every corner
+     - transistors, core extracted
+   * - phase_margin
+     - at least 55 deg
+     - 72.9 deg
+     - ff_hot
+     - transistors, core extracted
+   * - offset_trimmed
+     - at most 10 uV
+     - 2.02 uV
+     - ss_cold, seed 2
+     - transistors, core extracted
+   * - offset_held
+     - at most 40 uV
+     - 13.5 uV
+     - ff_hot, seed 3
+     - transistors, core extracted
+   * - offset_held_stretch
+     - at most 20 uV
+     - 13.5 uV
+     - ff_hot, seed 3
+     - stretch, met
+   * - offset_untrimmed
+     - reported
+     - 0.13 to 7.36 uV
+     - 18 samples
+     - transistors, core extracted
+   * - trim_step
+     - 1.6 to 3 uV
+     - 1.96 to 2.59 uV
+     - ff_hot, ss_cold
+     - transistors, core extracted
+   * - trim_range
+     - at least 200 uV
+     - 248 uV
+     - ff_hot, seed 4
+     - transistors, core extracted
+   * - trim_monotonic
+     - at least 0 uV
+     - 1.17 uV
+     - ff_hot, seed 6
+     - transistors, core extracted
+   * - gain_error
+     - at most 0.5 %
+     - 0.208 %
+     - ff_hot, seed 6
+     - transistors, core extracted
+   * - swing
+     - at most 1 %
+     - 0.116 %
+     - ss_cold
+     - transistors, core extracted
+   * - supply_current
+     - at most 280 uA
+     - 98.0 uA
+     - tt
+     - transistors, core extracted
+   * - noise
+     - at most 30 nV/rtHz
+     - 23.9 nV/rtHz
+     - ff_hot
+     - stretch, an estimate from .noise
+   * - model_agreement
+     - at most 4 uV
+     - 0.061 uV
+     - ss_cold
+     - model against transistors, core extracted
+   * - logic_bench
+     - 0 failures
+     - 0
+     - 
+     - RTL and model in Icarus
+   * - logic_reset
+     - 0 unknown outputs
+     - 0
+     - 
+     - RTL in Icarus
+   * - flow_setup
+     - at least 0 ns
+     - 4.50 ns
+     - slow library
+     - routed logic, OpenSTA
+   * - flow_hold
+     - at least 0 ns
+     - 0.112 ns
+     - fast library
+     - routed logic, OpenSTA
+   * - flow_routed
+     - 0 violations
+     - 0
+     - 
+     - routed logic
+   * - step_ringing (own)
+     - at most 1 mV
+     - 0.000003 mV
+     - ss_cold
+     - transistors, core extracted
+   * - startup_late (own)
+     - at most 200 us
+     - 50.8 us
+     - tt
+     - transistors, core extracted
+   * - trim_least_step (own)
+     - at least 0.25
+     - 0.504
+     - ss_cold, seed 6
+     - transistors, core extracted
+
+The core's own configuration passed drc, lvs and phase_margin (72.9 to
+77.2 degrees) in the same run, and every planted fault was caught: the
+demodulator phase swap (function_tt), the swapped DAC ladder switch
+(model_agreement), the load on the second synchronised high (logic_bench)
+and the swapped chopper gates in the layout (lvs). The largest single DAC
+step of the run was 3.73 uV and the smallest 1.17 uV.
+
+Curves
+------
+
+Every plot is made by scripts/datasheet_plots.py from the files that the
+benches of the run named above wrote (`python3 scripts/datasheet_plots.py
+build/signoff/ledger_null doc build/balance`).
+
+OUT against the input at each corner, from the gain bench (nominal), with
+the endpoint gain error:
+
+.. image:: plot_transfer.png
+
+Input-referred correction against the trim code, first mismatch seed at
+each corner, from the dac bench:
+
+.. image:: plot_trim_code.png
+
+Loop gain and phase with the chopper held in each phase, tt, from the loop
+bench:
+
+.. image:: plot_loop.png
+
+Untrimmed, trimmed and held offset over the mismatch seeds at each corner,
+from the trim bench (the limits of 10 and 40 uV dotted):
+
+.. image:: plot_offsets.png
+
+OUT from the fourth-last rising CLK edge to the end of the run at 75 mV in,
+tt, from the func bench. The transient at each clock edge peaks at 2 mV and
+is within 0.1 mV of the settled OUT after 260 ns:
+
+.. image:: plot_ripple.png
+
+Resistance balancing
+--------------------
+
+`make balance-record` takes the code-0 intercept over six seeds at tt with
+Rb in place and with Rb bypassed (doc/records.rst). Bypassing Rb moves
+every seed by -0.33 uV, so the net DC current into the input nodes is about
+0.4 nA. The spread over the seeds comes from the pair, the chopper and the
+stages after it, which the trim removes.
+
+.. image:: plot_balance.png
+
+Model
+-----
+
+model/ln_amp_model.sv is a real-number model for the logic bench and for
+records too long for transistors::
+
+    OUT   = clip(G (VINP - VINN + VOS0 + VTRIM) +- RIPPLE/2, OUT_LOW, OUT_HIGH)
+    VTRIM = +I(MAG) R_POS for SIGN = 0, -I(MAG) R_NEG for SIGN = 1
+    I(MAG) = sum of I_BITk over the set bits of MAG
+
+====================== ==========================================================
+Parameter              Block simulation that gives it, at the corner judged
+====================== ==========================================================
+G                      1 + R2/R1 from an operating point of the extracted core
+R_POS                  Rb from the same operating point, plus the 50 Ohm source
+R_NEG                  R1 || R2 from the same operating point
+I_BIT0 to I_BIT6       ln_trimdac fed by ln_bias, one bit on at a time, A and C
+                       held at their levels in ln_amp
+VOS0                   the tester's code-0 intercept of the whole amplifier
+RIPPLE                 OUT with CLK held high less OUT with CLK held low
+OUT_LOW, OUT_HIGH      OUT with the input overdriven both ways
+====================== ==========================================================
+
+The model bench compares the model's intercept with the transistors' at
+codes -68, +40 and +100 (row model_agreement). On the nominal circuit the
+two held phases agree within 1e-11 V, so RIPPLE is zero; a ripple shows only
+under mismatch.
+
+`make model-yield` trims 1000 model parts drawn from the spreads of a
+sign-off run with the tester's averaging and noise (doc/records.rst). The
+model has no supply or temperature term, so the held figure there adds one
+drift draw a part.
+
+Not met
+-------
+
+signoff/pending lists every row and part that is not met, with its reason.
+At the run named above these were: the trim DAC is segmented, with a MOS
+ladder for the four LSBs only, where the specification names a MOS-ladder
+DAC; the open-loop gain budget of the plan; every point of the dac bench
+falls back to gmin stepping; and the macro's mixed-signal run does not show
+a code loaded on the transistor netlists of the logic's cells.

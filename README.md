@@ -62,42 +62,45 @@ datasheet is doc/datasheet.rst.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit dc9865f,
-with ln_core extracted from its layout and the other blocks as schematics.
-signoff's table labels every row "on the schematic"; the run's netlists
-folder shows ln_core.spice extracted by Magic. Worst is over tt, ss_cold and
-ff_hot and the mismatch seeds that the row asks for. Later commits changed
-documents only.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit bc8dd88,
+which ended SIGNOFF PASS for both configurations, with ln_core extracted
+from its layout and the other analog blocks as schematics. signoff's table
+labels every analog row "on the schematic"; the run's netlists folder shows
+ln_core.spice extracted by Magic. Worst is over tt, ss_cold and ff_hot and
+the mismatch seeds that the row asks for. The datasheet (doc/datasheet.rst)
+has the same table with the curves.
 
-| Row | Limit | Worst | Where | Status |
+| Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.053 % | tt | met |
-| function | at most 1 % | 0.093 % | ff_hot | met |
-| startup | at most 200 us | 19.5 us | every corner | met |
-| phase_margin | at least 55 deg | 72.9 deg | ff_hot | met |
-| offset_trimmed | at most 10 uV | 2.30 uV | ff_hot, seed 4 | met |
-| offset_held | at most 40 uV | 17.3 uV | ff_hot, seed 3 | met |
-| offset_held_stretch | at most 20 uV | 17.3 uV | ff_hot, seed 3 | met (stretch) |
-| offset_untrimmed | reported | 0.07 to 7.0 uV | 18 samples | reported |
-| trim_step | 1.6 to 3 uV | 1.95 to 2.61 uV | ff_hot, ss_cold | met |
-| trim_range | at least 200 uV | 248 uV | ff_hot, seed 5 | met |
-| trim_monotonic | at least 0 uV | 1.35 uV | ff_hot, seed 5 | met |
-| gain_error | at most 0.5 % | 0.208 % | ff_hot, seed 6 | met |
-| swing | at most 1 % | 0.116 % | ss_cold | met |
-| supply_current | at most 280 uA | 98.0 uA | tt | met |
-| noise | at most 30 nV/rtHz | 23.9 nV/rtHz | ff_hot | met (stretch, an estimate from .noise) |
-| step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | met |
-| startup_late (own) | at most 200 us | 50.8 us | tt | met |
-| model_agreement | at most 4 uV | | | not in that run (see Model) |
-| logic and flow rows | | | | not built |
+| function_tt | at most 1 % | 0.053 % | tt | transistors, core extracted |
+| function | at most 1 % | 0.093 % | ff_hot | transistors, core extracted |
+| startup | at most 200 us | 19.5 us | every corner | transistors, core extracted |
+| phase_margin | at least 55 deg | 72.9 deg | ff_hot | transistors, core extracted |
+| offset_trimmed | at most 10 uV | 2.02 uV | ss_cold, seed 2 | transistors, core extracted |
+| offset_held | at most 40 uV | 13.5 uV | ff_hot, seed 3 | transistors, core extracted |
+| offset_held_stretch | at most 20 uV | 13.5 uV | ff_hot, seed 3 | stretch, met |
+| offset_untrimmed | reported | 0.13 to 7.36 uV | 18 samples | transistors, core extracted |
+| trim_step | 1.6 to 3 uV | 1.96 to 2.59 uV | ff_hot, ss_cold | transistors, core extracted |
+| trim_range | at least 200 uV | 248 uV | ff_hot, seed 4 | transistors, core extracted |
+| trim_monotonic | at least 0 uV | 1.17 uV | ff_hot, seed 6 | transistors, core extracted |
+| gain_error | at most 0.5 % | 0.208 % | ff_hot, seed 6 | transistors, core extracted |
+| swing | at most 1 % | 0.116 % | ss_cold | transistors, core extracted |
+| supply_current | at most 280 uA | 98.0 uA | tt | transistors, core extracted |
+| noise | at most 30 nV/rtHz | 23.9 nV/rtHz | ff_hot | stretch, an estimate from .noise |
+| model_agreement | at most 4 uV | 0.061 uV | ss_cold | model against transistors, core extracted |
+| logic_bench | 0 failures | 0 |  | RTL and model in Icarus |
+| logic_reset | 0 unknown outputs | 0 |  | RTL in Icarus |
+| flow_setup | at least 0 ns | 4.50 ns | slow library | routed logic, OpenSTA |
+| flow_hold | at least 0 ns | 0.112 ns | fast library | routed logic, OpenSTA |
+| flow_routed | 0 violations | 0 |  | routed logic |
+| step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | transistors, core extracted |
+| startup_late (own) | at most 200 us | 50.8 us | tt | transistors, core extracted |
+| trim_least_step (own) | at least 0.25 | 0.504 | ss_cold, seed 6 | transistors, core extracted |
 
 The core's own configuration, signoff/ledger_null_core.toml, passed drc,
-lvs and phase_margin in the same run, with margins of 81.7, 82.7 and
-79.3 degrees at tt, ss_cold and ff_hot. The untrimmed offset of the
-schematic core was 0.2 to 6.3 uV at ff_hot (six seeds, trim bench, cells
-before extraction, doc/attempts/offset_held_stretch-1.rst) against 0.07 to
-7.0 uV extracted over all 18 samples; a whole schematic trim run of the
-final cells was not made.
+lvs and phase_margin (72.9 to 77.2 degrees) in the same run. All four
+planted faults were caught: two in circuits (function_tt, model_agreement),
+one in the logic (logic_bench) and one in the layout (lvs).
 
 The trim puts +150 uV (odd seeds) or -150 uV (even seeds) in series with
 INP, so that every sample trims a code near plus or minus 68; the untrimmed
@@ -105,9 +108,6 @@ figure is the amplifier's own, without it. In ngspice a plateau averages 2
 clock periods, because devices are silent in transient. A tester must
 average 256 periods (4 ms) a plateau, which keeps the intercept's noise at
 0.9 uV rms at the floor of 36 nV/rtHz.
-
-That run ended SIGNOFF OPEN: the planted demodulator fault and the planted
-layout fault were caught, and every open item is in signoff/pending.
 
 ## Model and logic
 
@@ -126,10 +126,13 @@ scripts/macro_netlist.py from the flow's netlist (`make macro-netlist`).
 The project needs `signoff`, the project's sign-off tool, installed on the
 machine (`signoff help`). It runs every bench at the corners of the locked
 limits in signoff/ledger_null.limits.toml and holds each figure to the
-specification. Only a run whose last line is SIGNOFF PASS is signed off. Until
-then the run ends SIGNOFF OPEN, and signoff/pending lists every row that is
-not met and every part that is not built, each with its reason and best
-figure.
+specification. Only a run whose last line is SIGNOFF PASS is signed off; a
+run with a failing row listed in signoff/pending ends SIGNOFF OPEN.
+signoff/pending also lists what of the specification and the plan is not
+met outside signoff's rows, each with its reason and best figure. At
+bc8dd88 these were: the trim DAC is segmented where the specification
+names a MOS-ladder DAC, the plan's open-loop gain budget, the dac bench's
+fallback to gmin stepping, and the macro's mixed-signal run.
 
 ## Running
 
@@ -150,16 +153,17 @@ sign-off alone, `make blocks` the block benches of the clock generator and
 the DAC, and `make crossings` the shortest benches at the supply and
 temperature crossings outside CI.
 
-The whole CI run (`time bash .ci/run` on a clean clone of dc9865f) took
-1553 s on 8 cores and 183 CPU minutes of user time, over the 150-minute
-aim, so a 2-core machine needs about 95 minutes; this is listed in
-signoff/pending. The longest runs are a trim sample (about 400 to 550 CPU
-seconds), a dac sample (140 to 195 CPU seconds, because every point of its
-code sweep falls back to gmin stepping) and a gain sample (about 65 CPU
-seconds).
+The whole CI run (`time bash .ci/run` on a clean clone of bc8dd88, 8 cores)
+took 996 s and 101 CPU minutes of user time, against the 150-minute aim for
+a 2-core machine. The three longest benches were the dac bench (24 samples,
+51 CPU minutes, up to 167 s a sample, because every point of its code sweep
+falls back to gmin stepping), the trim (18 samples, 31 CPU minutes, up to
+116 s) and the gain bench (24 samples, 11 CPU minutes).
 
 `make layout` draws the core into build/gds (CI runs it before sign-off),
 `make demod-timing` and `make crossings` make the records of doc/records.rst.
+`make balance-record` and `make macro` make the records of resistance
+balancing and of the macro's mixed-signal run, and
 `make model-yield VALUES="..."` trims 1000 model parts drawn from the spreads
 of the values.csv files given (by default the last sign-off run's).
 
