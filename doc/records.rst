@@ -187,6 +187,15 @@ VOS0 of -0.60 uV. The noise of its verify plateaus moved it from code 0 to
 The held figures are set by the drift draw, so the two columns give nearly
 the same ones.
 
+A later run read the values.csv of the clean-clone sign-off run at commit
+bc8dd88 (18 trim samples and 24 dac samples over tt, ss_cold and ff_hot,
+core extracted), in production mode: untrimmed offset 3.815 uV rms, held
+drift 7.535 uV rms, LSB 2.4528 nA with 9.2 % spread (the step differs from
+corner to corner, and the script takes all three corners as one spread),
+gain error 0.093 % rms. 1000 of 1000 parts trimmed below 10 uV (worst
+4.520 uV at code +1), 1000 of 1000 stayed below 40 uV held (worst
+28.707 uV) and 986 below 20 uV; 55 s of Icarus CPU.
+
 What this run leaves out:
 
 - The model has no supply or temperature term. The held offset is the
