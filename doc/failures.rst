@@ -225,5 +225,11 @@ logic alone, on the same cells and an ideal 5 ns clock, misses captures of
 the two high_count flops: at 20 ns and at 2 ns steps the count stays at one
 for a period with its next state already at the D pins. The cause is not
 found; the RTL bench and the flow's static timing (hold slack 0.112 ns at
-the fast corner) pass. The run stays a make target that fails, and the
-macro's mixed-signal check is listed in signoff/pending.
+the fast corner) pass. On the logic alone with a 1 us clock, the count ran
+00, 01, 10, 11 as it should at 0.1 ns steps, with trtol=1 and with Gear
+integration, and stuck at 01 at 20 ns steps under the default trapezoidal
+rule, so part of it is numerical. The macro deck now uses Gear, but the
+whole macro still did not load its code at 20 ns steps, by hand or under
+signoff, and a run at steps fine enough for the logic would take hours.
+The run stays a make target that fails, and the macro's mixed-signal check
+is listed in signoff/pending.
