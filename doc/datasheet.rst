@@ -296,6 +296,13 @@ Not met
 signoff/pending lists every row and part that is not met, with its reason.
 At the run named above these were: the trim DAC is segmented, with a MOS
 ladder for the four LSBs only, where the specification names a MOS-ladder
-DAC; the open-loop gain budget of the plan; every point of the dac bench
-falls back to gmin stepping; and the macro's mixed-signal run does not show
-a code loaded on the transistor netlists of the logic's cells.
+DAC; the open-loop gain budget of the plan; and every point of the dac
+bench falls back to gmin stepping.
+
+Macro
+-----
+
+In `make macro` (doc/records.rst) the whole macro at tt, with the logic as
+the flow's placed cells on the kit's transistor netlists, loaded code +40
+through TRIM and TRIM_LOAD, and OUT moved by 92.6 uV input-referred, 2.316 uV
+a code, against the dac bench's 2.20 to 2.32 uV at tt.

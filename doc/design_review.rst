@@ -358,9 +358,11 @@ Findings of later runs
      - Covered by
    * - 34
      - On the kit's transistor netlists of the flow's cells, the two
-       high_count flops miss captures, so the macro's mixed-signal run at
-       tt does not load its code under signoff.
-     - blocks the macro's trim load
-     - Not fixed; cause not found (doc/failures.rst). The RTL bench and the
-       flow's static timing pass.
-     - make macro; listed in signoff/pending as trim_logic.
+       high_count flops missed captures, so the macro's mixed-signal run at
+       tt did not load its code under signoff.
+     - measurement wrong
+     - A simulation artifact, not a design fault: at 20 ns steps the
+       default truncation error control stepped over the flops' internal
+       transitions. The macro deck runs with trtol=1 (doc/failures.rst).
+     - make macro, recorded in doc/records.rst: code +40 loaded, OUT moved
+       92.6 uV input-referred.

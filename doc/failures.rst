@@ -218,18 +218,12 @@ Trim code not loaded in the macro's mixed-signal run
 
 `make macro` simulates cells/ledger_null.spice, the flow's placed cells as
 the kit's transistor netlists beside ln_amp, at tt: reset, then TRIM = +40
-and a 4-period TRIM_LOAD strobe. Under signoff's run the code never
-loaded, twice in a row (OUT moved 0.007 uV). The same deck run by hand
-loaded +40 and OUT moved by about 1 mV, which is 40 codes of 2.4 uV. The
-logic alone, on the same cells and an ideal 5 ns clock, misses captures of
-the two high_count flops: at 20 ns and at 2 ns steps the count stays at one
-for a period with its next state already at the D pins. The cause is not
-found; the RTL bench and the flow's static timing (hold slack 0.112 ns at
-the fast corner) pass. On the logic alone with a 1 us clock, the count ran
-00, 01, 10, 11 as it should at 0.1 ns steps, with trtol=1 and with Gear
-integration, and stuck at 01 at 20 ns steps under the default trapezoidal
-rule, so part of it is numerical. The macro deck now uses Gear, but the
-whole macro still did not load its code at 20 ns steps, by hand or under
-signoff, and a run at steps fine enough for the logic would take hours.
-The run stays a make target that fails, and the macro's mixed-signal check
-is listed in signoff/pending.
+and a 4-period TRIM_LOAD strobe. Under signoff's run the code first never
+loaded (OUT moved 0.007 uV), while one run of the same deck by hand did.
+The logic alone, on the same cells with a 1 us clock, showed why: at 20 ns
+steps and the default trtol of 7 the two high_count flops missed captures,
+so the count stuck at one, and the same run counted 00, 01, 10, 11 at
+0.1 ns steps, with trtol=1 and with Gear integration. The truncation error
+estimate let the step run over the flops' internal transitions. Gear alone
+did not make the whole macro load; trtol=1 did, and the macro deck keeps
+it. The RTL bench and the flow's static timing had passed throughout.

@@ -216,3 +216,27 @@ What this run leaves out:
   samples an rms is uncertain by about a quarter. No gain error row was
   read.
 - No locked row judges this yield, and CI does not run it.
+
+The macro at typical
+--------------------
+
+`make macro` runs scripts/macro_run.py as the bench macro at tt, 27 C,
+1.8 V, nominal, with ln_core extracted, the other analog blocks as
+schematics and the trim control logic as the flow's placed cells on the
+kit's transistor netlists (cells/ledger_null.spice). RST_N is released at
+1.5 periods, TRIM holds +40 throughout, TRIM_LOAD is high from 5.25 to 9.25
+periods, and 15 mV is applied through 50 Ohm. OUT is averaged over periods
+3 to 5 and 12 to 14. One run, on the commit that added this record:
+
+============================ ==========================
+code before the load         0 (SIGN and MAG read back)
+code after the load          +40
+OUT before, after            0.149926 V, 0.150852 V
+move, input-referred         92.6 uV
+step a code                  2.316 uV
+CPU                          about 475 s
+============================ ==========================
+
+The step agrees with the dac bench's mean step at tt (2.20 to 2.32 uV over
+its seeds). The deck runs with trtol=1, because at the default the flops of
+the cells missed captures at 20 ns steps (doc/failures.rst).

@@ -67,9 +67,8 @@ Rload LOADS TRIM_LOAD 100
 
 XMACRO VDD 0 INP INN OUT IREF CLK RST_N TRIM7 TRIM6 TRIM5 TRIM4 TRIM3 TRIM2 TRIM1 TRIM0 TRIM_LOAD ledger_null
 
-* Under trapezoidal integration at 20 ns steps the cells' flops missed
-* captures; Gear integration, or trtol=1, or 0.1 ns steps, did not.
-.option method=gear
+* At 20 ns steps and the default trtol the cells' flops missed captures.
+.option trtol=1
 
 .control
 set wr_singlescale

@@ -131,8 +131,8 @@ run with a failing row listed in signoff/pending ends SIGNOFF OPEN.
 signoff/pending also lists what of the specification and the plan is not
 met outside signoff's rows, each with its reason and best figure. At
 bc8dd88 these were: the trim DAC is segmented where the specification
-names a MOS-ladder DAC, the plan's open-loop gain budget, the dac bench's
-fallback to gmin stepping, and the macro's mixed-signal run.
+names a MOS-ladder DAC, the plan's open-loop gain budget and the dac bench's
+fallback to gmin stepping.
 
 ## Running
 
