@@ -193,6 +193,30 @@ def phase_margin(frequency, loop):
     return min(found)
 
 
+
+# FORWARD GAINS
+
+def forward_gains(row):
+    """Open-loop gain into the network and first-stage gain, in dB, from one
+    AC point: f, re/im of OUT, of GP and of the pair's input difference.
+
+    The loop must feed back negatively (OUT in phase with the difference) and
+    the output stage must invert (GP against OUT); anything else fails."""
+    if len(row) != 7 or not np.all(np.isfinite(row)):
+        raise MeasureError("forward gain point is not seven finite numbers")
+    out = row[1] + 1j * row[2]
+    gp = row[3] + 1j * row[4]
+    difference = row[5] + 1j * row[6]
+    if difference == 0 or out == 0 or gp == 0:
+        raise MeasureError("no signal at the pair's input, OUT or GP")
+    forward = out / difference
+    first = gp / difference
+    if forward.real <= 0:
+        raise MeasureError("OUT moves against the pair's input: the loop feeds back positively")
+    if (first / forward).real >= 0:
+        raise MeasureError("GP moves with OUT: the output stage does not invert")
+    return 20 * math.log10(abs(forward)), 20 * math.log10(abs(first))
+
 # NOISE
 
 def noise_floor(frequency, density, low, high):
@@ -490,6 +514,23 @@ def bench_loop():
               f"{20 * math.log10(abs(loop[0])):.1f} dB")
 
 
+def bench_olgain():
+    for clock in ("high", "low"):
+        for level in ("10m", "75m", "150m"):
+            data = read_columns(run_file(f"olgain_{clock}_{level}.txt"), 7)
+            lowest = data[np.argmin(data[:, 0])]
+            if lowest[0] > 0.2:
+                raise MeasureError(f"olgain_{clock}_{level}.txt: no point at or below 0.2 Hz")
+            closed = abs(complex(lowest[1], lowest[2]))
+            if abs(closed - GAIN_NOMINAL) > 0.01 * GAIN_NOMINAL:
+                raise MeasureError(f"olgain_{clock}_{level}.txt: OUT moves {closed:.3f} times the input, "
+                                   f"not {GAIN_NOMINAL:g}: the amplifier is not in its linear range")
+            forward, first = forward_gains(lowest)
+            print(f"open_loop_db = {forward:.2f}")
+            print(f"stage1_db = {first:.2f}")
+            print(f"clock {clock}, {level}V in: open loop {forward:.2f} dB, stage 1 {first:.2f} dB")
+
+
 def bench_noise():
     data = read_columns(run_file("noise.txt"), 2)
     floor = noise_floor(data[:, 0], data[:, 1], 10e3, 300e3)
@@ -541,7 +582,7 @@ BENCHES = {
     "func": bench_func, "startup": bench_startup, "gain": bench_gain, "swing": bench_swing,
     "idd": bench_idd, "loop": bench_loop, "noise": bench_noise, "dac": bench_dac,
     "step": bench_step, "demod_timing": bench_demod_timing, "startup_late": lambda: bench_startup("startup_late"),
-    "clkgen": bench_clkgen, "trimdac": bench_trimdac,
+    "clkgen": bench_clkgen, "trimdac": bench_trimdac, "olgain": bench_olgain,
 }
 
 

@@ -297,7 +297,25 @@ signoff/pending lists every row and part that is not met, with its reason.
 At the run named above these were: the trim DAC is segmented, with a MOS
 ladder for the four LSBs only, where the specification names a MOS-ladder
 DAC; the open-loop gain budget of the plan; and every point of the dac
-bench falls back to gmin stepping.
+bench falls back to gmin stepping. Each now has three recorded attempts.
+
+The plan's gain budgets are printed by the olgain bench as the project's
+stretch rows open_loop_gain and stage1_gain (loop closed, clock held in each
+phase, 0.1 Hz, ln_core extracted, other blocks as schematics; `signoff sim`
+at each corner, the same in both phases). They gate nothing:
+
+=======  ============================  ============================
+Corner   open-loop gain, OUT 0.1 /     first-stage gain, OUT 0.1 /
+         0.75 / 1.5 V (plan: 90 dB)    0.75 / 1.5 V (plan: 80 dB)
+=======  ============================  ============================
+tt       98.1 / 104.5 / 104.7 dB       81.5 / 85.7 / 86.7 dB
+ss_cold  98.2 / 104.4 / 86.4 dB        82.3 / 84.7 / 85.2 dB
+ff_hot   82.6 / 96.4 / 104.1 dB        66.9 / 78.8 / 84.8 dB
+=======  ============================  ============================
+
+At 0.75 V they agree with the loop bench's loop gain plus the 20 dB of the
+feedback factor. The worst, 82.6 dB, still leaves the finite-gain part of
+the gain error at 10 / 13500 = 0.074 %, inside the gain_error row's margin.
 
 Macro
 -----

@@ -39,15 +39,20 @@ Review of the plan
        stage's top stack (doc/failures.rst). The PMOS is 240/2; at ss_cold
        it leaves saturation near VDD - 0.1 V and the first stage carries the
        loop.
-     - Row swing at ss_cold (met, 0.136 % worst end). A Tian probe in the
-       held phase at 10 and 150 mV in gave a loop gain of 59 to 82 dB over
-       the corners, so the open-loop gain falls short of 90 dB at some
-       output levels (listed as stage1_gain in signoff/pending).
+     - Row swing at ss_cold (met, 0.136 % worst end). The olgain bench
+       (own stretch row open_loop_gain, loop closed, held phase, OUT at 0.1,
+       0.75 and 1.5 V) prints the open-loop gain into the network: 86.42 dB
+       at ss_cold with OUT at 1.5 V and 82.61 dB at ff_hot with OUT at 0.1 V
+       against the plan's 90 dB, at least 96.36 dB elsewhere; listed as
+       open_loop_gain in signoff/pending after three recorded attempts.
    * - 3
      - A 60 dB first stage gives 0.51 % of gain error against 0.5 %.
      - blocks gain_error at 3 sigma
-     - First stage lengthened and run at 5 uA a branch. It reaches about
-       75 dB at tt, not 80 dB at every corner (listed).
+     - First stage lengthened and run at 5 uA a branch. The olgain bench
+       (own stretch row stage1_gain) gives at least 81.54 dB at tt and
+       ss_cold but 66.86 dB at ff_hot with OUT at 0.1 V and 78.83 dB there
+       at 0.75 V (listed as stage1_gain after three recorded attempts). The
+       gain_error row, which this budget serves, is met.
      - Row gain_error, 8 seeds at every corner.
    * - 4
      - A demodulator on non-overlapping phases opens the cascode branches at
@@ -209,8 +214,11 @@ extracted, other blocks schematic) unless the row names another run.
        fails Newton even for a 0.1 uV input step; from a full nodeset input
        steps converge but code steps still fail (doc/failures.rst). Units
        sharing all terminals were merged into one instance with m and
-       mult, which cut a tt sample from 148 to 102 CPU s. Listed as
-       dac_gmin.
+       mult, which cut a tt sample from 148 to 102 CPU s. A search on
+       reduced circuits ties the fallback to chopper switches that sit near
+       zero VDS (the on top switch, pfet_01v8 4/0.35, and the off
+       demodulator switches); the circuit is not changed for the
+       simulator's sake. Listed as dac_gmin after three recorded attempts.
      - cpu_s of the dac bench.
    * - 22
      - A listed parent would hide the drawn core's layout.

@@ -32,8 +32,19 @@ because its gate bias put XP only 0.09 V below VDD. The cascode branches now
 run at 5 uA with longer devices, and the cascode gate diode was resized so
 that XP sits about 0.13 V below VDD. The loop gain at tt came to 69 to 74 dB
 (Tian probe, held phase), and the longer devices of the held-offset fix below
-raised it to 76 to 82 dB. That is still short of the plan's 90 dB open-loop
-target at some output levels; the gain_error and swing rows pass.
+raised it to 76 to 82 dB. That loop gain includes the feedback factor of
+1/10; the plan's 90 dB is the open-loop gain into the network, 20 dB more.
+The olgain bench measures that directly (OUT and GP over the pair's input
+difference, loop closed, at 0.1 Hz) and agrees with the Tian figure plus
+20 dB at 0.75 V. It meets 90 dB except at the ends of the output range at
+the extreme corners: 86.42 dB at ss_cold with OUT at 1.5 V, where the
+output PMOS leaves saturation sourcing 150 uA into the network, and
+82.61 dB at ff_hot with OUT at 0.1 V, where GP rises to 0.36 V below VDD
+and the stage-1 PMOS cascode keeps only 0.15 V. The first stage gives
+66.86 dB there against the plan's 80 dB. A wider output PMOS, a higher or a
+lower cascode bias, and a standard-threshold output PMOS each fixed one
+corner and broke the other (doc/attempts, open-loop gain budget attempts 1
+to 3); the gain_error and swing rows pass.
 
 Output PMOS crushing the cascodes at ff_hot
 -------------------------------------------
@@ -157,7 +168,15 @@ units) became one instance each with m and the kit's mult, which scales
 their mismatch to the summed area. OUT agrees with the old netlist within
 0.02 uV at every code tried without mismatch, and a dac sample at tt went
 from 148 to 102 CPU s, a trim sample from 240 to 275 to 145 to 165 CPU s.
-The fallback itself stays (listed as dac_gmin).
+The fallback itself stays (listed as dac_gmin). A later search on reduced
+circuits found it without the DAC, the clock generator, the bias or the
+core: stage 1 and the output stage alone, fed from ideal sources, fall back
+at every point. There it follows the on top switch (pfet_01v8, 4/0.35, about
+7 mV across it; a pfet_01v8_lvt or an L = 0.15 um device of the same width
+cures it) and the off demodulator switches (about 0.5 mV across them). Loose
+tolerances, pivot thresholds, shunt resistors and other gmin schedules did
+not help (dac_gmin attempts 1 to 3 in doc/attempts). The switches are sized
+for charge and leakage, not for the simulator, so they stay.
 
 Planted fault out of date
 -------------------------

@@ -319,6 +319,84 @@ def test_phase_margin_without_crossing_fails():
         post.phase_margin(frequency, two_pole(frequency, 1e4, 1e6, 1e7))
 
 
+
+# FORWARD GAINS
+
+def gain_point(forward, first, difference=1e-4 + 2e-6j):
+    """One AC point with 1 V at VIN: OUT = forward x difference, which is 10
+    (the closed-loop gain) for a forward gain of 1e5."""
+    out = forward * difference
+    gp = first * difference
+    return np.array([0.1, out.real, out.imag, gp.real, gp.imag, difference.real, difference.imag])
+
+
+def test_forward_gains_known_answer():
+    forward, first = post.forward_gains(gain_point(1e5, -1e4))
+    assert forward == pytest.approx(100.0, abs=1e-9)
+    assert first == pytest.approx(80.0, abs=1e-9)
+
+
+def test_forward_gains_tell_the_two_stages_apart():
+    forward, first = post.forward_gains(gain_point(3e4, -2e3))
+    assert forward == pytest.approx(20 * math.log10(3e4), abs=1e-9)
+    assert first == pytest.approx(20 * math.log10(2e3), abs=1e-9)
+    assert forward - first == pytest.approx(20 * math.log10(15), abs=1e-9)
+
+
+def test_forward_gains_positive_feedback_fails():
+    with pytest.raises(post.MeasureError, match="positively"):
+        post.forward_gains(gain_point(-1e5, 1e4))
+
+
+def test_forward_gains_non_inverting_output_stage_fails():
+    with pytest.raises(post.MeasureError, match="invert"):
+        post.forward_gains(gain_point(1e5, 1e4))
+
+
+def test_forward_gains_without_input_difference_fails():
+    with pytest.raises(post.MeasureError, match="no signal"):
+        post.forward_gains(gain_point(1e5, -1e4, difference=0j))
+
+
+def test_forward_gains_garbled_point_fails():
+    point = gain_point(1e5, -1e4)
+    point[3] = np.nan
+    with pytest.raises(post.MeasureError, match="finite"):
+        post.forward_gains(point)
+    with pytest.raises(post.MeasureError, match="seven"):
+        post.forward_gains(point[:5])
+
+
+def test_olgain_bench_takes_the_lowest_frequency(tmp_path, monkeypatch, capsys):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for clock in ("high", "low"):
+        for level in ("10m", "75m", "150m"):
+            low = gain_point(1e5, -1e4)
+            high = gain_point(1e3, -1e2)
+            high[0] = 1.0
+            np.savetxt(tmp_path / f"olgain_{clock}_{level}.txt", np.vstack((high, low)))
+    post.bench_olgain()
+    printed = capsys.readouterr().out
+    assert printed.count("open_loop_db = 100.00") == 6
+    assert printed.count("stage1_db = 80.00") == 6
+
+
+def test_olgain_bench_dead_output_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    for clock in ("high", "low"):
+        for level in ("10m", "75m", "150m"):
+            point = gain_point(1e5, -1e4, difference=1e-6 + 0j)
+            np.savetxt(tmp_path / f"olgain_{clock}_{level}.txt", np.vstack((point, point)))
+    with pytest.raises(post.MeasureError, match="linear range"):
+        post.bench_olgain()
+
+
+def test_olgain_bench_missing_level_fails(tmp_path, monkeypatch):
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    np.savetxt(tmp_path / "olgain_high_10m.txt", np.vstack((gain_point(1e5, -1e4),) * 2))
+    with pytest.raises(post.MeasureError, match="missing"):
+        post.bench_olgain()
+
 # NOISE
 
 def test_noise_floor_separates_white_from_flicker():

@@ -129,10 +129,12 @@ limits in signoff/ledger_null.limits.toml and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off; a
 run with a failing row listed in signoff/pending ends SIGNOFF OPEN.
 signoff/pending also lists what of the specification and the plan is not
-met outside signoff's rows, each with its reason and best figure. At
-bc8dd88 these were: the trim DAC is segmented where the specification
-names a MOS-ladder DAC, the plan's open-loop gain budget and the dac bench's
-fallback to gmin stepping.
+met outside signoff's rows, each with its reason, its best figure and
+three recorded attempts (doc/attempts): the trim DAC is segmented where the
+specification names a MOS-ladder DAC; the plan's open-loop gain (90 dB) and
+first-stage gain (80 dB) budgets, which the olgain bench prints as own
+stretch rows and which miss at the ends of the output range at ss_cold and
+ff_hot; and the dac bench's fallback to gmin stepping.
 
 ## Running
 
