@@ -69,7 +69,8 @@ Results
 -------
 
 The figures below are from `signoff run` in `.ci/run` on a clean clone of
-commit bc8dd88, which ended SIGNOFF PASS for both configurations. ln_core is
+commit c944367, which ended SIGNOFF PASS for both configurations; every
+figure equals that of the earlier clean-clone run of bc8dd88. ln_core is
 simulated extracted from its layout (signoff's table calls every analog row
 "on the schematic"; the run's netlists folder holds ln_core extracted by
 Magic), the other analog blocks as schematics with estimated wire loads.
@@ -205,6 +206,16 @@ for. Rows marked "own" are the project's rows beside the specification's.
      - 0.504
      - ss_cold, seed 6
      - transistors, core extracted
+   * - open_loop_gain (own)
+     - at least 90 dB
+     - 82.61 dB
+     - ff_hot, OUT 0.1 V
+     - stretch, missed; the plan's budget
+   * - stage1_gain (own)
+     - at least 80 dB
+     - 66.86 dB
+     - ff_hot, OUT 0.1 V
+     - stretch, missed; the plan's budget
 
 The core's own configuration passed drc, lvs and phase_margin (72.9 to
 77.2 degrees) in the same run, and every planted fault was caught: the
@@ -302,7 +313,8 @@ bench falls back to gmin stepping. Each now has three recorded attempts.
 The plan's gain budgets are printed by the olgain bench as the project's
 stretch rows open_loop_gain and stage1_gain (loop closed, clock held in each
 phase, 0.1 Hz, ln_core extracted, other blocks as schematics; `signoff sim`
-at each corner, the same in both phases). They gate nothing:
+at each corner, the same in both phases; the sign-off run named above gave
+the same worst figures). They gate nothing:
 
 =======  ============================  ============================
 Corner   open-loop gain, OUT 0.1 /     first-stage gain, OUT 0.1 /

@@ -62,8 +62,9 @@ datasheet is doc/datasheet.rst.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit bc8dd88,
-which ended SIGNOFF PASS for both configurations, with ln_core extracted
+Figures from `signoff run` in `.ci/run` on a clean clone of commit c944367
+(the same as the earlier clean-clone run of bc8dd88), which ended SIGNOFF
+PASS for both configurations, with ln_core extracted
 from its layout and the other analog blocks as schematics. signoff's table
 labels every analog row "on the schematic"; the run's netlists folder shows
 ln_core.spice extracted by Magic. Worst is over tt, ss_cold and ff_hot and
@@ -96,6 +97,8 @@ has the same table with the curves.
 | step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | transistors, core extracted |
 | startup_late (own) | at most 200 us | 50.8 us | tt | transistors, core extracted |
 | trim_least_step (own) | at least 0.25 | 0.504 | ss_cold, seed 6 | transistors, core extracted |
+| open_loop_gain (own) | at least 90 dB | 82.61 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
+| stage1_gain (own) | at least 80 dB | 66.86 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
 
 The core's own configuration, signoff/ledger_null_core.toml, passed drc,
 lvs and phase_margin (72.9 to 77.2 degrees) in the same run. All four
@@ -155,12 +158,15 @@ sign-off alone, `make blocks` the block benches of the clock generator and
 the DAC, and `make crossings` the shortest benches at the supply and
 temperature crossings outside CI.
 
-The whole CI run (`time bash .ci/run` on a clean clone of bc8dd88, 8 cores)
-took 996 s and 101 CPU minutes of user time, against the 150-minute aim for
-a 2-core machine. The three longest benches were the dac bench (24 samples,
+The whole CI run (`time bash .ci/run` on a clean clone of c944367, 8 cores,
+empty HOME) took 1020 s and 110 CPU minutes of user time, against the
+150-minute aim for a 2-core machine (bc8dd88: 996 s, 101 minutes). In the
+bc8dd88 run the three longest benches were the dac bench (24 samples,
 51 CPU minutes, up to 167 s a sample, because every point of its code sweep
 falls back to gmin stepping), the trim (18 samples, 31 CPU minutes, up to
-116 s) and the gain bench (24 samples, 11 CPU minutes).
+116 s) and the gain bench (24 samples, 11 CPU minutes); in the c944367 run
+the dac bench took 43 and the gain bench 11 CPU minutes, and the olgain
+bench under 10 CPU seconds.
 
 `make layout` draws the core into build/gds (CI runs it before sign-off),
 `make demod-timing` and `make crossings` make the records of doc/records.rst.
