@@ -36,35 +36,25 @@ Xamp VDD 0 INP INN OUT IREF CLK SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 ln_amp
 set wr_singlescale
 * OUT at 0.1, 0.75 and 1.5 V: the ends of the plan's output range and the
 * trim level
-* CLOCK HIGH
-set clock = high
-foreach level 10m 75m 150m
-  alter Vin dc = $level
-  ac dec 1 0.1 1
-  let outr = real(v(out))
-  let outi = imag(v(out))
-  let gpr = real(v(xamp.gp))
-  let gpi = imag(v(xamp.gp))
-  let dr = real(v(xamp.a) - v(xamp.c))
-  let di = imag(v(xamp.a) - v(xamp.c))
-  set file = olgain_{$clock}_{$level}.txt
-  wrdata $file outr outi gpr gpi dr di
-end
-
-* CLOCK LOW
-alter Vclk dc = 0
-set clock = low
-foreach level 10m 75m 150m
-  alter Vin dc = $level
-  ac dec 1 0.1 1
-  let outr = real(v(out))
-  let outi = imag(v(out))
-  let gpr = real(v(xamp.gp))
-  let gpi = imag(v(xamp.gp))
-  let dr = real(v(xamp.a) - v(xamp.c))
-  let di = imag(v(xamp.a) - v(xamp.c))
-  set file = olgain_{$clock}_{$level}.txt
-  wrdata $file outr outi gpr gpi dr di
+* The clock high first, then low
+let phase = 0
+foreach clock high low
+  if phase = 1
+    alter Vclk dc = 0
+  end
+  foreach level 10m 75m 150m
+    alter Vin dc = $level
+    ac dec 1 0.1 1
+    let outr = real(v(out))
+    let outi = imag(v(out))
+    let gpr = real(v(xamp.gp))
+    let gpi = imag(v(xamp.gp))
+    let dr = real(v(xamp.a) - v(xamp.c))
+    let di = imag(v(xamp.a) - v(xamp.c))
+    set file = olgain_{$clock}_{$level}.txt
+    wrdata $file outr outi gpr gpi dr di
+  end
+  let phase = phase + 1
 end
 rusage
 .endc

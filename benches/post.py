@@ -193,7 +193,6 @@ def phase_margin(frequency, loop):
     return min(found)
 
 
-
 # FORWARD GAINS
 
 def forward_gains(row):
@@ -216,6 +215,7 @@ def forward_gains(row):
     if (first / forward).real >= 0:
         raise MeasureError("GP moves with OUT: the output stage does not invert")
     return 20 * math.log10(abs(forward)), 20 * math.log10(abs(first))
+
 
 # NOISE
 
