@@ -44,13 +44,16 @@ PDK_ROOT ?= /opt/pdk
 PYTHON_EXE ?= python3
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
-layout: build/gds/ln_core.gds
+BLOCKS := ln_core ln_clkgen ln_stage1 ln_output ln_bias ln_trimdac
+LAYOUTS := $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).tcl),build/gds/$(block).gds))
 
-build/gds/ln_core.gds: layout/ln_core.tcl
+layout: $(LAYOUTS)
+
+build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/gds
 	rm -f $@
-	$(MAGIC) layout/ln_core.tcl < /dev/null > build/gds/ln_core.log 2>&1 || (tail -20 build/gds/ln_core.log; exit 1)
-	! grep -q "Error parsing" build/gds/ln_core.log
+	$(MAGIC) layout/$*.tcl < /dev/null > build/gds/$*.log 2>&1 || (tail -20 build/gds/$*.log; exit 1)
+	! grep -q "Error parsing" build/gds/$*.log
 	test -s $@
 
 # Picture of the core for the documents
