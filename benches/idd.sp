@@ -2,8 +2,13 @@
 .param tclk=15.625u
 * SUPPLIES
 Vdd VDD 0 {vdd}
-Vrefsup REFSUP 0 1.8
-Iref REFSUP IREF 5u
+* IREF FROM A PFET MIRROR
+* The mirror sits on its own source at VDD's level, so that the reference's
+* current stays out of the supply current.
+Vrefsup REFSUP 0 {vdd}
+Bref REFD 0 I = 5u * tanh(max(v(REFD), 0) / 0.05)
+Xrefd REFD REFD REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
+Xrefo IREF REFD REFSUP REFSUP sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
 
 * INPUT, LOAD
 Vin VIN 0 10m

@@ -2,8 +2,12 @@
 
 * SUPPLIES
 Vdd VDD 0 {vdd}
-Vrefsup REFSUP 0 1.8
-Iref REFSUP IREF 5u
+* IREF FROM A PFET MIRROR ON VDD
+* The 5 uA reference is sunk from the mirror's diode with about 0.1 V of
+* compliance, as an NMOS sink would be, so it lets go while VDD ramps.
+Bref REFD 0 I = 5u * tanh(max(v(REFD), 0) / 0.05)
+Xrefd REFD REFD VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
+Xrefo IREF REFD VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
 
 * INPUT, LOAD
 Vin VIN 0 dc 75m ac 1

@@ -6,8 +6,12 @@
 
 * SUPPLIES
 Vdd VDD 0 {vdd}
-Vrefsup REFSUP 0 1.8
-Iref REFSUP IREF 5u
+* IREF FROM A PFET MIRROR ON VDD
+* The 5 uA reference is sunk from the mirror's diode with about 0.1 V of
+* compliance, as an NMOS sink would be, so it lets go while VDD ramps.
+Bref REFD 0 I = 5u * tanh(max(v(REFD), 0) / 0.05)
+Xrefd REFD REFD VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
+Xrefo IREF REFD VDD VDD sky130_fd_pr__pfet_01v8 W=40 L=4 AD=11.6 AS=11.6 PD=80.6 PS=80.6
 
 * INPUT, LOAD
 Vin VIN 0 pwl(0 15m {tstep} 15m {tstep+100n} 30m)
@@ -35,8 +39,8 @@ XCORE INP INN OUT A C TAIL D1 D2 PH1 PH2 0 ln_core
 XCLK VDD 0 CLK PH1G PH2G PD1G PD1_NG PD2G PD2_NG ln_clkgen
 XSTAGE1 VDD 0 TAIL D1 D2 PD1 PD2 PD1_N PD2_N PB NB CP CN GP GN XP XN GL GNL ln_stage1
 XOUT VDD 0 GP GN OUT XP XN PB NB GL GNL ln_output
-XBIAS VDD 0 IREF NREF PB NB CP CN ln_bias
-XDAC VDD 0 NREF IREF SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
+XBIAS VDD 0 IREF NCAS PB NB CP CN ln_bias
+XDAC VDD 0 IREF NCAS SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C ln_trimdac
 XLPH1 VDD 0 PH1G PH1 delay_line length={ph_line}
 XLPH2 VDD 0 PH2G PH2 delay_line length={ph_line}
 XLPD1 VDD 0 PD1G PD1 delay_line length={pd_line}
