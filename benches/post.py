@@ -234,6 +234,36 @@ def noise_floor(frequency, density, low, high):
 
 # TRIM DAC
 
+# Timing of the dac deck's transient (.param ts, te, t0 and the Vin steps)
+DAC_WINDOW = 1.6e-6
+DAC_BLEND = 0.1e-6
+DAC_START = 15e-6
+DAC_GAIN_ENDS = (5e-6, 10e-6)    # ends of the 70 and 80 mV plateaus at code -127
+
+
+def dac_staircase(time, out, vin):
+    """Codes -127..+127, OUT at the end of each code's hold, and the gain.
+
+    Every window must have settled: OUT may move by at most 10 uV (0.4 of a
+    step at OUT) over the last 0.3 us of its hold, or the window fails."""
+    time, out, vin = map(np.asarray, (time, out, vin))
+    if np.any(np.diff(time) <= 0):
+        raise MeasureError("time does not increase")
+    codes = np.arange(-127, 128)
+    ends = DAC_START + (codes + 128) * DAC_WINDOW - DAC_BLEND
+    if time[0] > 0 or time[-1] < ends[-1]:
+        raise MeasureError("the run does not cover every code's window")
+    levels = np.interp(ends, time, out)
+    for code, end in zip(codes, ends):
+        hold = np.interp(end - np.linspace(0, 0.3e-6, 7), time, out)
+        if np.ptp(hold) > 10e-6:
+            raise MeasureError(f"code {code}: OUT still moving at the end of its hold")
+    low, high = DAC_GAIN_ENDS
+    gain = (np.interp(high, time, out) - np.interp(low, time, out)) / (
+        np.interp(high, time, vin) - np.interp(low, time, vin))
+    return codes, levels, gain
+
+
 def dac_figures(codes, out, gain):
     """Input-referred steps of OUT over codes -127..+127."""
     order = np.argsort(codes)
@@ -538,10 +568,9 @@ def bench_noise():
 
 
 def bench_dac():
-    data = read_columns(run_file("dac.txt"), 2)
-    gain_data = read_columns(run_file("dac_gain.txt"), 2)
-    gain = (gain_data[-1, 1] - gain_data[0, 1]) / (gain_data[-1, 0] - gain_data[0, 0])
-    figures = dac_figures(np.rint(data[:, 0]).astype(int), data[:, 1], gain)
+    data = read_columns(run_file("dac.txt"), 3)
+    codes, levels, gain = dac_staircase(data[:, 0], data[:, 1], data[:, 2])
+    figures = dac_figures(codes, levels, gain)
     print(f"step_uv = {figures['step_pos'] * 1e6:.4f}")
     print(f"step_uv = {figures['step_neg'] * 1e6:.4f}")
     print(f"range_uv = {figures['range_pos'] * 1e6:.3f}")

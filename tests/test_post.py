@@ -473,6 +473,55 @@ def test_dac_figures_missing_code_fails():
         post.dac_figures(codes[1:], out[1:], 10.0)
 
 
+def dac_run(step_positive, step_negative, gain=10.0, ringing=0.0):
+    """A settled staircase as the dac deck writes it, with its gain plateaus."""
+    codes, out = dac_line(step_positive, step_negative, gain=gain)
+    time = np.arange(0, post.DAC_START + 256 * post.DAC_WINDOW, 20e-9)
+    vin = np.where(time < 5.05e-6, 70e-3, np.where(time < 10.05e-6, 80e-3, 75e-3))
+    window = np.clip(np.floor((time - post.DAC_START) / post.DAC_WINDOW).astype(int), 0, 254)
+    level = gain * (vin - 75e-3) + out[window]
+    level = level + ringing * np.sin(2 * np.pi * 3e6 * time)
+    return time, level, vin
+
+
+def test_dac_staircase_of_a_known_line():
+    time, level, vin = dac_run(2.3e-6, 2.2e-6)
+    codes, levels, gain = post.dac_staircase(time, level, vin)
+    figures = post.dac_figures(codes, levels, gain)
+    assert gain == pytest.approx(10.0, rel=1e-9)
+    assert figures["step_pos"] == pytest.approx(2.3e-6, rel=1e-6)
+    assert figures["step_neg"] == pytest.approx(2.2e-6, rel=1e-6)
+
+
+def test_dac_staircase_gain_of_twenty_halves_the_steps():
+    time, level, vin = dac_run(2.3e-6, 2.2e-6, gain=20.0)
+    codes, levels, gain = post.dac_staircase(time, level, vin)
+    figures = post.dac_figures(codes, levels, gain)
+    assert gain == pytest.approx(20.0, rel=1e-9)
+    assert figures["step_pos"] == pytest.approx(2.3e-6, rel=1e-6)
+
+
+def test_dac_staircase_ringing_output_fails():
+    time, level, vin = dac_run(2.3e-6, 2.2e-6, ringing=1e-3)
+    with pytest.raises(post.MeasureError, match="still moving"):
+        post.dac_staircase(time, level, vin)
+
+
+def test_dac_staircase_short_run_fails():
+    time, level, vin = dac_run(2.3e-6, 2.2e-6)
+    keep = time < 300e-6
+    with pytest.raises(post.MeasureError, match="every code"):
+        post.dac_staircase(time[keep], level[keep], vin[keep])
+
+
+def test_dac_staircase_time_going_back_fails():
+    time, level, vin = dac_run(2.3e-6, 2.2e-6)
+    time = time.copy()
+    time[100] = time[98]
+    with pytest.raises(post.MeasureError, match="does not increase"):
+        post.dac_staircase(time, level, vin)
+
+
 # COMMAND LINE
 
 def test_main_fails_on_garbled_run(tmp_path, monkeypatch, capsys):
