@@ -46,10 +46,4 @@ XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=4
 XCCP XP OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; 1.5 pF
 XCCN XN OUT sky130_fd_pr__cap_mim_m3_1 W=27 L=27 ; 1.5 pF
 
-* WIRE ESTIMATES
-CW1 OUT VSS 20f
-CW2 VBPAB VSS 5f
-CW3 VBNAB VSS 5f
-CW4 NX VSS 3f
-CW5 PX VSS 3f
 .ends ln_output
