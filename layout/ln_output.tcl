@@ -374,9 +374,9 @@ via2 $x_caps $y_out_bus
 # substrate is harmless. The top plates (metal4) are XP and XN, the
 # cascode nodes, and leave south to metal3 clear of the plates.
 
-set y_caps 60.0
+set y_caps 28.0
 set caps {XP 172.0 XN 208.0}
-vline metal3 $x_caps $y_out_bus $y_caps 0.2
+vline metal3 $x_caps $y_caps $y_out_bus 0.2
 rect metal3 [expr {$x_caps - 0.2}] [expr {$y_caps - 0.5}] 158.0 [expr {$y_caps + 0.5}]
 rect metal3 186.0 [expr {$y_caps - 0.5}] 194.0 [expr {$y_caps + 0.5}]
 rect metal3 222.0 [expr {$y_caps - 0.5}] 240.0 [expr {$y_caps + 0.5}]
@@ -385,9 +385,9 @@ pin OUT metal3 239.0 [expr {$y_caps - 0.5}] 240.0 [expr {$y_caps + 0.5}]
 foreach {net x} $caps {
     place ln_output_miller $x $y_caps
     set xv [expr {$x - 2.0}]
-    rect metal4 [expr {$xv - 1.0}] 40.0 [expr {$xv + 1.0}] [expr {$y_caps - 12.0}]
-    via3 $xv 40.5
-    vline metal3 $xv 0 40.75 0.3
+    rect metal4 [expr {$xv - 1.0}] 8.0 [expr {$xv + 1.0}] [expr {$y_caps - 12.0}]
+    via3 $xv 8.5
+    vline metal3 $xv 0 8.75 0.3
     pin $net metal3 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] 1.0
 }
 
