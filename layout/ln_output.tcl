@@ -2,7 +2,7 @@
 
 source [file join [file dirname [info script]] procs.tcl]
 
-# Coordinates in um, origin at the lower left corner of the 240 x 120 outline.
+# Coordinates in um, origin at the lower left corner of the outline.
 
 # DEVICES
 # The generators leave every finger's gate contact apart, so fingers of one
@@ -30,32 +30,32 @@ proc via3 {x y} {
     square via3 $x $y 0.16
 }
 
-proc via13 {x y} {
+proc via_stack {x y} {
     via1 $x $y
     via2 $x $y
 }
 
-proc hline {layer y x1 x2 {half 0.15}} {
+proc horizontal {layer y x1 x2 {half 0.15}} {
     rect $layer $x1 [expr {$y - $half}] $x2 [expr {$y + $half}]
 }
 
-proc vline {layer x y1 y2 {half 0.115}} {
+proc vertical {layer x y1 y2 {half 0.115}} {
     rect $layer [expr {$x - $half}] $y1 [expr {$x + $half}] $y2
 }
 
 # ROW GEOMETRY
-# NMOS diffusions end at ynmos (top), PMOS diffusions start at ypmos
-# (bottom); each strip runs the full finger width.
+# Every NMOS diffusion ends at y_nmos_top and every PMOS diffusion starts at
+# y_pmos_bottom, and each source or drain strip runs the full finger width.
 
-set ynmos 38.0
-set ypmos 52.0
+set y_nmos_top 38.0
+set y_pmos_bottom 52.0
 
 proc nmos_place {cell x w} {
-    place $cell $x [expr {$::ynmos - $w / 2.0 + 0.155}]
+    place $cell $x [expr {$::y_nmos_top - $w / 2.0 + 0.155}]
 }
 
 proc pmos_place {cell x w} {
-    place $cell $x [expr {$::ypmos + $w / 2.0 - 0.18}]
+    place $cell $x [expr {$::y_pmos_bottom + $w / 2.0 - 0.18}]
 }
 
 # strip s and finger f of a device of nf fingers centred on x
@@ -68,37 +68,37 @@ proc finger {x l nf f} {
 }
 
 # gate contact of a finger down (PMOS) or up (NMOS) to a metal2 track
-proc pgate {x ytrack} {
-    vline metal1 $x $ytrack [expr {$::ypmos - 0.2}]
+proc pmos_gate {x ytrack} {
+    vertical metal1 $x $ytrack [expr {$::y_pmos_bottom - 0.2}]
     via1 $x $ytrack
 }
 
-proc ngate {x ytrack} {
-    vline metal1 $x [expr {$::ynmos + 0.15}] $ytrack
+proc nmos_gate {x ytrack} {
+    vertical metal1 $x [expr {$::y_nmos_top + 0.15}] $ytrack
     via1 $x $ytrack
 }
 
 # gate contacts joined to one strip along the contact row (diodes, dummies)
-proc ptie {xstrip xleft xright} {
-    vline metal1 $xstrip [expr {$::ypmos - 0.435}] [expr {$::ypmos + 0.1}]
-    rect metal1 $xleft [expr {$::ypmos - 0.435}] $xright [expr {$::ypmos - 0.205}]
+proc pmos_tie {xstrip xleft xright} {
+    vertical metal1 $xstrip [expr {$::y_pmos_bottom - 0.435}] [expr {$::y_pmos_bottom + 0.1}]
+    rect metal1 $xleft [expr {$::y_pmos_bottom - 0.435}] $xright [expr {$::y_pmos_bottom - 0.205}]
 }
 
-proc ntie {xstrip xleft xright} {
-    vline metal1 $xstrip [expr {$::ynmos - 0.1}] [expr {$::ynmos + 0.39}]
-    rect metal1 $xleft [expr {$::ynmos + 0.16}] $xright [expr {$::ynmos + 0.39}]
+proc nmos_tie {xstrip xleft xright} {
+    vertical metal1 $xstrip [expr {$::y_nmos_top - 0.1}] [expr {$::y_nmos_top + 0.39}]
+    rect metal1 $xleft [expr {$::y_nmos_top + 0.16}] $xright [expr {$::y_nmos_top + 0.39}]
 }
 
 # supply strips to the tap rings
-set yvss 24.0
-set yvdd 66.0
+set y_vss_ring 24.0
+set y_vdd_ring 66.0
 
 proc to_vss {x} {
-    vline metal1 $x [expr {$::yvss - 0.1}] [expr {$::ynmos - 1.0}]
+    vertical metal1 $x [expr {$::y_vss_ring - 0.1}] [expr {$::y_nmos_top - 1.0}]
 }
 
 proc to_vdd {x} {
-    vline metal1 $x [expr {$::ypmos + 1.0}] [expr {$::yvdd + 0.1}]
+    vertical metal1 $x [expr {$::y_pmos_bottom + 1.0}] [expr {$::y_vdd_ring + 0.1}]
 }
 
 # TRACKS
@@ -115,12 +115,12 @@ set y_vbnab_gate 40.8
 set y_gn 39.2
 
 # over the rows
-set y_out_p 58.5
+set y_out_pmos 58.5
 set y_px 56.0
-set y_hop_p 54.0
-set y_out_n 34.5
+set y_hop_pmos 54.0
+set y_out_nmos 34.5
 set y_nx 36.35
-set y_hop_n 37.25
+set y_hop_nmos 37.25
 
 # columns of the floating pairs and their verticals in metal3
 set x_dummy_left 100.0
@@ -137,7 +137,7 @@ set x_gnl 113.5
 set x_out 97.3
 
 # SUPPLY STRAPS
-foreach {net y} {VSS 0 VDD 117} {
+foreach {net y} {VSS 0 VDD 70} {
     rect metal1 0 $y 240 [expr {$y + 3}]
     rect metal2 0 $y 240 [expr {$y + 3}]
     rect via1 0.5 [expr {$y + 0.5}] 239.5 [expr {$y + 2.5}]
@@ -154,7 +154,7 @@ rect nwell 2.3 46.8 119.7 66.7
 
 foreach x {20 60 94} {
     rect metal1 $x 2.5 [expr {$x + 2}] 24.1
-    rect metal1 $x 65.9 [expr {$x + 2}] 117.5
+    rect metal1 $x 65.9 [expr {$x + 2}] 70.5
 }
 
 # OUTPUT PMOS AND ITS REFERENCE DIODES
@@ -163,43 +163,43 @@ foreach x {20 60 94} {
 # the two MPD1 pairs sit symmetrically about the row centre. Odd strips
 # are VDD.
 
-set xrow 53.0
-set lrow 2.0
-set nrow 30
+set x_row 53.0
+set l_row 2.0
+set n_row 30
 set pairs {A A A B A A A A A A B A A A}
-pmos_place ln_output_pmos_row $xrow 10
+pmos_place ln_output_pmos_row $x_row 10
 
-for {set s 0} {$s <= $nrow} {incr s} {
-    set x [strip $xrow $lrow $nrow $s]
-    if {$s % 2 == 1 || $s == 0 || $s == $nrow} {
+for {set s 0} {$s <= $n_row} {incr s} {
+    set x [strip $x_row $l_row $n_row $s]
+    if {$s % 2 == 1 || $s == 0 || $s == $n_row} {
         to_vdd $x
     }
 }
 
-foreach {f s} [list 0 0 [expr {$nrow - 1}] $nrow] {
-    set xf [finger $xrow $lrow $nrow $f]
-    set xs [strip $xrow $lrow $nrow $s]
-    ptie $xs [expr {min($xs, $xf) - 0.115}] [expr {max($xs, $xf) + 0.115}]
+foreach {f s} [list 0 0 [expr {$n_row - 1}] $n_row] {
+    set xf [finger $x_row $l_row $n_row $f]
+    set xs [strip $x_row $l_row $n_row $s]
+    pmos_tie $xs [expr {min($xs, $xf) - 0.115}] [expr {max($xs, $xf) + 0.115}]
 }
 
 for {set p 0} {$p < 14} {incr p} {
-    set xd [strip $xrow $lrow $nrow [expr {2 * $p + 2}]]
-    set xa [finger $xrow $lrow $nrow [expr {2 * $p + 1}]]
-    set xb [finger $xrow $lrow $nrow [expr {2 * $p + 2}]]
+    set xd [strip $x_row $l_row $n_row [expr {2 * $p + 2}]]
+    set xa [finger $x_row $l_row $n_row [expr {2 * $p + 1}]]
+    set xb [finger $x_row $l_row $n_row [expr {2 * $p + 2}]]
     if {[lindex $pairs $p] eq "A"} {
-        via1 $xd $y_out_p
-        pgate $xa $y_gp
-        pgate $xb $y_gp
+        via1 $xd $y_out_pmos
+        pmos_gate $xa $y_gp
+        pmos_gate $xb $y_gp
     } else {
         via1 $xd $y_px
-        ptie $xd [expr {$xa - 0.98}] [expr {$xb + 0.98}]
+        pmos_tie $xd [expr {$xa - 0.98}] [expr {$xb + 0.98}]
     }
 }
 
-set x_first [finger $xrow $lrow $nrow 1]
-hline metal2 $y_gp $x_first $x_gp
-hline metal2 $y_out_p [strip $xrow $lrow $nrow 2] $x_out
-hline metal2 $y_px [strip $xrow $lrow $nrow 8] [strip $x_diode 0.5 2 2]
+set x_first [finger $x_row $l_row $n_row 1]
+horizontal metal2 $y_gp $x_first $x_gp
+horizontal metal2 $y_out_pmos [strip $x_row $l_row $n_row 2] $x_out
+horizontal metal2 $y_px [strip $x_row $l_row $n_row 8] [strip $x_diode 0.5 2 2]
 
 # FLOATING PMOS, REPLICA AND LOOP DIODE
 # L = 0.5 and 8 um fingers: MPF, the two fingers of MPD2 and MPFR in one
@@ -209,26 +209,26 @@ foreach x [list $x_dummy_left $x_dummy_right] {
     pmos_place ln_output_pmos_unit $x 8
     to_vdd [strip $x 0.5 1 0]
     to_vdd [strip $x 0.5 1 1]
-    ptie [strip $x 0.5 1 0] [expr {[strip $x 0.5 1 0] - 0.115}] [expr {$x + 0.23}]
+    pmos_tie [strip $x 0.5 1 0] [expr {[strip $x 0.5 1 0] - 0.115}] [expr {$x + 0.23}]
 }
 
-foreach {x left xl right xr} [list $x_float GP $x_gp GN $x_gn $x_replica GL $x_gl GNL $x_gnl] {
+foreach {x xl xr} [list $x_float $x_gp $x_gn $x_replica $x_gl $x_gnl] {
     pmos_place ln_output_pmos_unit $x 8
     foreach s {0 1} xv [list $xl $xr] {
         set xs [strip $x 0.5 1 $s]
-        via1 $xs $y_hop_p
-        hline metal2 $y_hop_p $xs $xv
-        via2 $xv $y_hop_p
+        via1 $xs $y_hop_pmos
+        horizontal metal2 $y_hop_pmos $xs $xv
+        via2 $xv $y_hop_pmos
     }
-    pgate $x $y_vbpab_gate
+    pmos_gate $x $y_vbpab_gate
 }
 
 pmos_place ln_output_pmos_pair $x_diode 8
 via1 [strip $x_diode 0.5 2 0] $y_px
 via1 [strip $x_diode 0.5 2 2] $y_px
-ptie $x_diode [expr {[finger $x_diode 0.5 2 0] - 0.23}] [expr {[finger $x_diode 0.5 2 1] + 0.23}]
-pgate $x_diode $y_vbpab_gate
-hline metal2 $y_vbpab_gate $x_float $x_replica
+pmos_tie $x_diode [expr {[finger $x_diode 0.5 2 0] - 0.23}] [expr {[finger $x_diode 0.5 2 1] + 0.23}]
+pmos_gate $x_diode $y_vbpab_gate
+horizontal metal2 $y_vbpab_gate $x_float $x_replica
 via2 $x_vbpab $y_vbpab_gate
 
 # NMOS LOOP REFERENCE SOURCE
@@ -236,13 +236,13 @@ set x_bias 10.0
 pmos_place ln_output_pmos_source $x_bias 10
 to_vdd [strip $x_bias 4 2 0]
 to_vdd [strip $x_bias 4 2 2]
-via13 $x_bias 57.0
-vline metal3 $x_bias $y_vbnab 57.0 0.2
+via_stack $x_bias 57.0
+vertical metal3 $x_bias $y_vbnab 57.0 0.2
 via2 $x_bias $y_vbnab
 foreach f {0 1} {
-    pgate [finger $x_bias 4 2 $f] $y_pb
+    pmos_gate [finger $x_bias 4 2 $f] $y_pb
 }
-hline metal2 $y_pb 0 [finger $x_bias 4 2 1]
+horizontal metal2 $y_pb 0 [finger $x_bias 4 2 1]
 rect metal2 0 [expr {$y_pb - 0.3}] 1.0 [expr {$y_pb + 0.3}]
 pin PB metal2 0 [expr {$y_pb - 0.3}] 1.0 [expr {$y_pb + 0.3}]
 
@@ -250,11 +250,11 @@ pin PB metal2 0 [expr {$y_pb - 0.3}] 1.0 [expr {$y_pb + 0.3}]
 nmos_place ln_output_nmos_sink $x_bias 10
 to_vss [strip $x_bias 8 1 0]
 set x_sink_drain [strip $x_bias 8 1 1]
-via13 $x_sink_drain 33.0
-vline metal3 $x_sink_drain 33.0 $y_vbpab 0.2
+via_stack $x_sink_drain 33.0
+vertical metal3 $x_sink_drain 33.0 $y_vbpab 0.2
 via2 $x_sink_drain $y_vbpab
-ngate $x_bias $y_nb
-hline metal2 $y_nb 0 $x_bias
+nmos_gate $x_bias $y_nb
+horizontal metal2 $y_nb 0 $x_bias
 rect metal2 0 [expr {$y_nb - 0.3}] 1.0 [expr {$y_nb + 0.3}]
 pin NB metal2 0 [expr {$y_nb - 0.3}] 1.0 [expr {$y_nb + 0.3}]
 
@@ -277,64 +277,64 @@ foreach side {left right} x [list $x_half_left $x_half_right] {
         if {[lindex $half_roles($side) $s] eq "VSS"} {
             to_vss $xs
         } else {
-            via1 $xs $y_out_n
+            via1 $xs $y_out_nmos
         }
     }
     for {set f 0} {$f < 5} {incr f} {
         set xf [finger $x 0.5 5 $f]
         if {$f == $half_dummy($side)} {
             set xs [strip $x 0.5 5 [expr {$side eq "left" ? 0 : 5}]]
-            ntie $xs [expr {min($xs, $xf) - 0.23}] [expr {max($xs, $xf) + 0.23}]
+            nmos_tie $xs [expr {min($xs, $xf) - 0.23}] [expr {max($xs, $xf) + 0.23}]
         } else {
-            ngate $xf $y_gn
+            nmos_gate $xf $y_gn
         }
     }
 }
-hline metal2 $y_out_n [strip $x_half_left 0.5 5 2] $x_out
-hline metal2 $y_gn [finger $x_half_left 0.5 5 1] $x_gn
+horizontal metal2 $y_out_nmos [strip $x_half_left 0.5 5 2] $x_out
+horizontal metal2 $y_gn [finger $x_half_left 0.5 5 1] $x_gn
 via2 $x_gn $y_gn
 
 nmos_place ln_output_nmos_diode $x_mnd1 8
 set x_nx [strip $x_mnd1 0.5 1 0]
 to_vss [strip $x_mnd1 0.5 1 1]
-ntie $x_nx [expr {$x_nx - 0.115}] [expr {$x_mnd1 + 0.23}]
+nmos_tie $x_nx [expr {$x_nx - 0.115}] [expr {$x_mnd1 + 0.23}]
 via1 $x_nx $y_nx
-hline metal2 $y_nx $x_nx [strip $x_diode 0.5 2 2]
+horizontal metal2 $y_nx $x_nx [strip $x_diode 0.5 2 2]
 
 # FLOATING NMOS, REPLICA AND LOOP DIODE
 foreach x [list $x_dummy_left $x_dummy_right] {
     nmos_place ln_output_nmos_unit $x 2
     to_vss [strip $x 0.5 1 0]
     to_vss [strip $x 0.5 1 1]
-    ntie [strip $x 0.5 1 0] [expr {[strip $x 0.5 1 0] - 0.115}] [expr {$x + 0.23}]
+    nmos_tie [strip $x 0.5 1 0] [expr {[strip $x 0.5 1 0] - 0.115}] [expr {$x + 0.23}]
 }
 
 foreach {x xl xr} [list $x_float $x_gp $x_gn $x_replica $x_gl $x_gnl] {
     nmos_place ln_output_nmos_unit $x 2
     foreach s {0 1} xv [list $xl $xr] {
         set xs [strip $x 0.5 1 $s]
-        via1 $xs $y_hop_n
-        hline metal2 $y_hop_n $xs $xv
-        via2 $xv $y_hop_n
+        via1 $xs $y_hop_nmos
+        horizontal metal2 $y_hop_nmos $xs $xv
+        via2 $xv $y_hop_nmos
     }
-    ngate $x $y_vbnab_gate
+    nmos_gate $x $y_vbnab_gate
 }
 
 nmos_place ln_output_nmos_pair $x_diode 2
 via1 [strip $x_diode 0.5 2 0] $y_nx
 via1 [strip $x_diode 0.5 2 2] $y_nx
-ntie $x_diode [expr {[finger $x_diode 0.5 2 0] - 0.23}] [expr {[finger $x_diode 0.5 2 1] + 0.23}]
-ngate $x_diode $y_vbnab_gate
-hline metal2 $y_vbnab_gate $x_float $x_replica
+nmos_tie $x_diode [expr {[finger $x_diode 0.5 2 0] - 0.23}] [expr {[finger $x_diode 0.5 2 1] + 0.23}]
+nmos_gate $x_diode $y_vbnab_gate
+horizontal metal2 $y_vbnab_gate $x_float $x_replica
 via2 $x_vbnab $y_vbnab_gate
 
 # BIAS LINES
-hline metal2 $y_vbpab $x_sink_drain $x_vbpab
+horizontal metal2 $y_vbpab $x_sink_drain $x_vbpab
 via2 $x_vbpab $y_vbpab
-vline metal3 $x_vbpab $y_vbpab $y_vbpab_gate 0.2
-hline metal2 $y_vbnab $x_bias $x_vbnab
+vertical metal3 $x_vbpab $y_vbpab $y_vbpab_gate 0.2
+horizontal metal2 $y_vbnab $x_bias $x_vbnab
 via2 $x_vbnab $y_vbnab
-vline metal3 $x_vbnab $y_vbnab_gate $y_vbnab 0.2
+vertical metal3 $x_vbnab $y_vbnab_gate $y_vbnab 0.2
 
 # GATE AND REPLICA LINES TO THE SOUTH EDGE
 # GL and GNL run east below the NMOS ring, so the south pins keep the
@@ -342,7 +342,7 @@ vline metal3 $x_vbnab $y_vbnab_gate $y_vbnab 0.2
 
 via2 $x_gp $y_gp
 foreach {net x} [list GP $x_gp GN $x_gn] {
-    vline metal3 $x 0 $y_hop_p 0.2
+    vertical metal3 $x 0 $y_hop_pmos 0.2
     rect metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
     pin $net metal3 [expr {$x - 0.3}] 0 [expr {$x + 0.3}] 1.0
 }
@@ -350,23 +350,23 @@ foreach {net x} [list GP $x_gp GN $x_gn] {
 set x_gl_pin 225.0
 set x_gnl_pin 230.0
 foreach {net x xpin y} [list GL $x_gl $x_gl_pin 5.0 GNL $x_gnl $x_gnl_pin 6.5] {
-    vline metal3 $x $y $y_hop_p 0.2
+    vertical metal3 $x $y $y_hop_pmos 0.2
     via2 $x $y
-    hline metal2 $y $x $xpin
+    horizontal metal2 $y $x $xpin
     via2 $xpin $y
-    vline metal3 $xpin 0 $y 0.2
+    vertical metal3 $xpin 0 $y 0.2
     rect metal3 [expr {$xpin - 0.3}] 0 [expr {$xpin + 0.3}] 1.0
     pin $net metal3 [expr {$xpin - 0.3}] 0 [expr {$xpin + 0.3}] 1.0
 }
 
 # OUTPUT LINE
-via2 $x_out $y_out_n
-via2 $x_out $y_out_p
+via2 $x_out $y_out_nmos
+via2 $x_out $y_out_pmos
 via2 $x_out $y_out_bus
-vline metal3 $x_out $y_out_n $y_out_p 0.2
+vertical metal3 $x_out $y_out_nmos $y_out_pmos 0.2
 
 set x_caps 152.0
-hline metal2 $y_out_bus $x_out $x_caps
+horizontal metal2 $y_out_bus $x_out $x_caps
 via2 $x_caps $y_out_bus
 
 # MILLER CAPACITORS
@@ -376,7 +376,7 @@ via2 $x_caps $y_out_bus
 
 set y_caps 28.0
 set caps {XP 172.0 XN 208.0}
-vline metal3 $x_caps $y_caps $y_out_bus 0.2
+vertical metal3 $x_caps $y_caps $y_out_bus 0.2
 rect metal3 [expr {$x_caps - 0.2}] [expr {$y_caps - 0.5}] 158.0 [expr {$y_caps + 0.5}]
 rect metal3 186.0 [expr {$y_caps - 0.5}] 194.0 [expr {$y_caps + 0.5}]
 rect metal3 222.0 [expr {$y_caps - 0.5}] 240.0 [expr {$y_caps + 0.5}]
@@ -387,7 +387,7 @@ foreach {net x} $caps {
     set xv [expr {$x - 2.0}]
     rect metal4 [expr {$xv - 1.0}] 8.0 [expr {$xv + 1.0}] [expr {$y_caps - 12.0}]
     via3 $xv 8.5
-    vline metal3 $xv 0 8.75 0.3
+    vertical metal3 $xv 0 8.75 0.3
     pin $net metal3 [expr {$xv - 0.3}] 0 [expr {$xv + 0.3}] 1.0
 }
 
