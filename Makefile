@@ -10,11 +10,11 @@ test:
 	python3 -m pytest -q tests
 
 # The whole amplifier, clocked, at typical
-amp:
+amp: layout
 	$(SIM) func --corner tt
 
 # The model's agreement with the transistors, one corner after another
-model: build/gds/ln_core.gds
+model: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) model --corner $$corner; done
 
 # Production trim of 1000 model parts drawn from a sign-off run's spreads
@@ -24,16 +24,16 @@ model-yield:
 	python3 scripts/model_yield.py $(VALUES)
 
 # Every row at every corner, as CI runs it
-signoff:
+signoff: layout
 	signoff run $(CONFIG)
 
 # Block benches that no row judges
-blocks:
+blocks: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) clkgen --corner $$corner; done
 	for corner in tt ss_cold ff_hot; do $(SIM) trimdac --corner $$corner; done
 
 # Shortest benches at the crossings of the ranges, outside CI
-crossings:
+crossings: layout
 	tclsh scripts/crossings.tcl
 
 clean:
@@ -61,15 +61,15 @@ layout-png: build/gds/ln_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/ln_core.gds doc/ln_core_layout.png
 
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
-duty:
+duty: layout
 	for skew in -156 -10 0 10 156; do python3 scripts/clock_duty.py $$skew; done
 
 # Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
-demod-timing:
+demod-timing: layout
 	for corner in tt ss_cold ff_hot; do $(SIM) demod_timing --corner $$corner; done
 
 # Untrimmed offset over six seeds at typical with Rb in place and with Rb bypassed
-balance-record:
+balance-record: layout
 	$(SIM) balance --corner tt --samples 6 -j 2 --out build/balance
 
 # Trim control logic around the amplifier model in Icarus, in signoff's run
@@ -96,5 +96,5 @@ macro-netlist: flow
 	python3 scripts/macro_netlist.py build/flow/6_final.v cells/ledger_null.spice
 
 # The macro at typical: a code loaded through TRIM and TRIM_LOAD moves OUT
-macro: build/gds/ln_core.gds
+macro: layout
 	$(SIM) macro --corner tt --out build/macro
