@@ -106,6 +106,36 @@ def test_missing_samples_fail():
         measure.window_average([0.0, 1.0, 2.0], [1.0, 2.0], 0.0, 1.0)
 
 
+# CHOPPER RIPPLE
+
+@pytest.mark.parametrize("amplitude", [15e-3, -4e-3])
+def test_ripple_of_a_known_square_wave(amplitude):
+    time, out = chopped(0.150123, amplitude, 6)
+    ripple = measure.chopper_ripple(time, out, 2 * PERIOD, 2)
+    assert ripple == pytest.approx(2 * amplitude, rel=1e-9)
+
+
+def test_ripple_leaves_out_edge_spikes():
+    time = np.union1d(np.linspace(0, 6 * PERIOD, 6001), np.arange(0, 6 * PERIOD, PERIOD / 2) + 0.2e-6)
+    phase = np.mod(time, PERIOD)
+    out = 0.75 + np.where((phase > 20e-9) & (phase < 0.4e-6), 50e-3, 0.0)
+    assert measure.chopper_ripple(time, out, 2 * PERIOD, 2) == pytest.approx(0.0, abs=1e-12)
+    # a spike after each rising edge only, which the guard keeps out
+    assert measure.chopper_ripple(time, out, 2 * PERIOD, 2, guard=0.0) > 1e-3
+
+
+def test_ripple_outside_data_fails():
+    time, out = chopped(0.15, 15e-3, 3)
+    with pytest.raises(MeasureError, match="outside"):
+        measure.chopper_ripple(time, out, 2 * PERIOD, 2)
+
+
+def test_ripple_over_fractional_periods_fails():
+    time, out = chopped(0.15, 15e-3, 6)
+    with pytest.raises(MeasureError, match="whole number"):
+        measure.chopper_ripple(time, out, 2 * PERIOD, 1.5)
+
+
 # INTERCEPT
 
 def test_intercept_known_offset_and_gain():

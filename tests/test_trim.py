@@ -48,6 +48,7 @@ def test_trims_known_offset(tmp_path, offset):
     assert figures["offset_trimmed_uv"] <= 1e6 * LSB * 900 / 2
     assert figures["offset_held_uv"] == pytest.approx(figures["offset_trimmed_uv"], abs=1e-3)
     assert "cpu_s" in figures
+    assert figures["ripple_mv"] == pytest.approx(2e3 * amplifier.ripple, rel=1e-6)
     assert not any(line.startswith("TRIM FAIL") for line in lines)
 
 
@@ -69,13 +70,23 @@ def test_negative_codes_use_balance_resistance(tmp_path):
     assert figures["offset_trimmed_uv"] == pytest.approx(1e6 * abs(in_use(amplifier, -91)), abs=1e-3)
 
 
+@pytest.mark.parametrize("ripple", [15e-3, -4e-3])
+def test_ripple_figure_is_peak_to_peak_at_out(tmp_path, ripple):
+    amplifier = Amplifier(40e-6, ripple=ripple)
+    status, lines, figures, _ = run_fake(tmp_path, amplifier)
+    assert status == 0, lines
+    assert figures["ripple_mv"] == pytest.approx(2e3 * abs(ripple), rel=1e-6)
+    reported = [line for line in lines if line.startswith("chopper ripple")]
+    assert reported and f"{2e3 * ripple:+.3f} mV at OUT" in reported[0]
+
+
 @pytest.mark.parametrize("offset, end", [(400e-6, -127), (-400e-6, 127)])
 def test_offset_beyond_range_fails_at_end_code(tmp_path, offset, end):
     status, lines, figures, _ = run_fake(tmp_path, Amplifier(offset))
     assert status == 1
     assert figures["code"] == end
     assert figures["offset_trimmed_uv"] > 100
-    assert set(figures) == {"offset_untrimmed_uv", "offset_trimmed_uv", "offset_held_uv", "code", "cpu_s"}
+    assert set(figures) == {"offset_untrimmed_uv", "offset_trimmed_uv", "offset_held_uv", "ripple_mv", "code", "cpu_s"}
     assert lines[-1].startswith("TRIM FAIL:") and "beyond the trim range" in lines[-1]
 
 

@@ -24,6 +24,7 @@ class Result:
     offset_untrimmed: float
     offset_trimmed: float
     offset_held: float
+    ripple: float  # V at OUT, clock high less clock low, code 0
     failure: str = ""
 
 
@@ -51,6 +52,8 @@ def trim(tester, report=print, test_offset=0.0):
     tester.set_source(measure.TESTER_OHMS)
     tester.set_code(0)
     zero = take_intercept(tester, "code 0 at 50 Ohm", report)
+    ripple = tester.ripple
+    report(f"chopper ripple at 15 mV, code 0: {1e3 * ripple:+.3f} mV at OUT, {microvolts(ripple / zero.gain)} input-referred")
 
     # STEP AT A SECOND CODE
     probe = measure.second_code(zero.offset)
@@ -105,13 +108,14 @@ def trim(tester, report=print, test_offset=0.0):
     report(f"largest held offset at {worst[0]:g} V, {worst[1]:g} C")
 
     # The untrimmed figure is the amplifier's own, without the test input.
-    return Result(code, abs(zero.offset - test_offset), abs(trimmed.offset), abs(held[worst]), failure)
+    return Result(code, abs(zero.offset - test_offset), abs(trimmed.offset), abs(held[worst]), ripple, failure)
 
 
 def figures(result, cpu, out):
     out(f"offset_untrimmed_uv = {1e6 * result.offset_untrimmed:.3f}")
     out(f"offset_trimmed_uv = {1e6 * result.offset_trimmed:.3f}")
     out(f"offset_held_uv = {1e6 * result.offset_held:.3f}")
+    out(f"ripple_mv = {1e3 * abs(result.ripple):.3f}")
     out(f"code = {result.code}")
     out(f"cpu_s = {cpu:.1f}")
 

@@ -27,6 +27,12 @@ NOISE_FLOOR = 36e-9  # V/rtHz, noise bench, ff_hot, schematic
 TESTER_PERIODS = 256
 
 
+# CHOPPER RIPPLE
+# Each clock half is averaged from 1 us after its edge, where the switches'
+# edge transients have settled (about 0.3 us on the extracted core).
+RIPPLE_GUARD = 1e-6
+
+
 class MeasureError(Exception):
     pass
 
@@ -111,6 +117,16 @@ def period_difference_rms(time, value, start, stop, period):
     difference = np.interp(points, time, value) - np.interp(points - period, time, value)
     square = (difference[1:] ** 2 + difference[:-1] ** 2) / 2
     return float(np.sqrt(np.sum(square * np.diff(points)) / (stop - start)))
+
+
+def chopper_ripple(time, value, first_rise, periods, period=PERIOD, guard=RIPPLE_GUARD):
+    """OUT's mean over the clock-high halves less its mean over the clock-low halves."""
+    if periods != int(periods) or periods < 1:
+        raise MeasureError(f"the ripple takes a whole number of periods, not {periods}")
+    rises = first_rise + period * np.arange(int(periods))
+    high = [window_average(time, value, rise + guard, rise + period / 2) for rise in rises]
+    low = [window_average(time, value, rise + period / 2 + guard, rise + period) for rise in rises]
+    return float(np.mean(high) - np.mean(low))
 
 
 def plateau(time, value, start, periods, period=PERIOD):

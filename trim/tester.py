@@ -171,6 +171,7 @@ class Tester:
         self.sense_reference = None
         self.runs = 0
         self.periods = 0
+        self.ripple = None  # of the first window of the last transient
 
         for name in (header, netlist):
             if not Path(name).is_file():
@@ -231,6 +232,9 @@ class Tester:
                     raise measure.MeasureError(f"OUT moves by {1e3 * moving:.3f} mV rms from one period to the next in "
                                                f"the window from {1e6 * start:.2f} us: not settled, or a limit cycle")
             levels = [measure.window_average(waveform["time"], waveform["v(out)"], *window) for window in windows]
+            first_rise = windows[0][0] - EDGE / 2
+            self.ripple = measure.chopper_ripple(waveform["time"], waveform["v(out)"], first_rise, schedule.average,
+                                                 schedule.period)
             sense = measure.window_average(waveform["time"], waveform["v(tsense)"], *windows[0])
         except measure.MeasureError as error:
             raise TesterError(f"{name}: {error}") from None
