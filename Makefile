@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png logic-bench flow
+.PHONY: all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png logic-bench flow held-skewed
 
 all: test
 
@@ -63,6 +63,10 @@ layout-png: build/gds/ln_core.gds
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
 duty: layout
 	for skew in -156 -10 0 10 156; do python3 scripts/clock_duty.py $$skew; done
+
+# The trim and its held code at the skewed process corners, six seeds each
+held-skewed: layout
+	for corner in sf fs; do signoff sim scripts/skewed.toml trim --corner $$corner --samples 6 -j 3 --out build/skewed/$$corner; done
 
 # Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
 demod-timing: layout
