@@ -79,31 +79,6 @@ xdph2 VDD VSS PH2 ph2_late ln_clkgen_delay
 xdpd1 VDD VSS PD1 pd1_late ln_clkgen_delay
 xdpd2 VDD VSS PD2 pd2_late ln_clkgen_delay
 
-* WIRE ESTIMATES
-cwckn ckn VSS 3f
-cwckp ckp VSS 3f
-cwph1x ph1_x VSS 1f
-cwph2x ph2_x VSS 1f
-cwpd1x pd1_x VSS 1f
-cwpd2x pd2_x VSS 1f
-cwph1b ph1_b VSS 1f
-cwph2b ph2_b VSS 1f
-cwpd1b pd1_b VSS 2f
-cwpd2b pd2_b VSS 2f
-cwpd1t pd1_t VSS 1f
-cwpd2t pd2_t VSS 1f
-cwph1 PH1 VSS 5f
-cwph2 PH2 VSS 5f
-cwpd1 PD1 VSS 5f
-cwpd2 PD2 VSS 5f
-cwpd1n PD1_N VSS 5f
-cwpd2n PD2_N VSS 5f
-cwph1l ph1_late VSS 2f
-cwph2l ph2_late VSS 2f
-cwpd1l pd1_late VSS 2f
-cwpd2l pd2_late VSS 2f
-cwpd1h pd1_hold VSS 1f
-cwpd2h pd2_hold VSS 1f
 .ends ln_clkgen
 
 * Two of these stages in series set most of the dead time, since poly and MIM spread far less over the corners than gate delay.
@@ -114,6 +89,4 @@ xr drv rc VSS sky130_fd_pr__res_high_po_0p35 l=100 $ about 100 kOhm
 xc rc VSS sky130_fd_pr__cap_mim_m3_1 w=9 l=9 $ about 170 fF, RC near 17 ns
 xmrxn Y rc VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 $ minimum, limits crowbar
 xmrxp Y rc VDD VDD sky130_fd_pr__pfet_01v8 w=0.84 l=0.18 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 $ twice n
-cwdrv drv VSS 1f $ wire estimate
-cwrc rc VSS 2f $ wire estimate
 .ends ln_clkgen_delay
