@@ -281,7 +281,7 @@ proc delay_cell {prefix x0 side} {
     touch ${prefix}_rc $x_rc
 
     # capacitor, top plate reached on metal4 from the resistor side
-    set x_cap [expr {$x0 + $side * 9.7}]
+    set x_cap [expr {$x0 + $side * 10.7}]
     if {$side > 0} {
         place ln_clkgen_capacitor $x_cap $capacitor_y
     } else {
