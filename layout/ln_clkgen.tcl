@@ -93,14 +93,14 @@ set west {
     pd2tp  p168   pd2_t    pd2_b    VDD
     pd2bn  n084   pd2_b    pd2_x    VSS
     pd2bp  p168   pd2_b    pd2_x    VDD
-    pd2na  n084   pd2_s    ckp      VSS
-    pd2nb  n084   pd2_x    pd1_hold pd2_s
     pd2nc  n042   pd2_x    ph1_late VSS
     pd2pc  p168   pd2_m    ph1_late VDD
+    pd2na  n084   pd2_s    ckp      VSS
     pd2pa  p168   pd2_x    ckp      pd2_m
+    pd2nb  n084   pd2_x    pd1_hold pd2_s
     pd2pb  p168   pd2_x    pd1_hold pd2_m
-    hd2n   n042l3 pd2_hold PD2_N    VSS
-    hd2p   p084l3 pd2_hold PD2_N    VDD
+    hd1n   n042l3 pd1_hold PD1_N    VSS
+    hd1p   p084l3 pd1_hold PD1_N    VDD
     ph1dn  n100   PH1      ph1_b    VSS
     ph1dp  p200   PH1      ph1_b    VDD
     ph1in  n042   ph1_b    ph1_x    VSS
@@ -129,9 +129,9 @@ set buffer_east {
 # that cross the axis come first; each net of one half then shares its
 # track with its mirror image. PH1 and PH2 keep the core's heights.
 
-set crossing {PD1 PD1_N PD2 PD2_N ckn ckp pd1_hold pd2_hold}
+set crossing {PD1 PD1_N PD2 PD2_N ckn ckp}
 set local {
-    ph1_x ph1_m ph1_b pd2_late ph1_late pd2_s pd2_x pd2_m pd2_b pd2_t
+    ph1_x ph1_m ph1_b pd2_late ph1_late pd2_s pd2_x pd2_m pd2_b pd2_t pd1_hold
     ph1_drv ph1_rc pd2_drv pd2_rc
 }
 set index 0
