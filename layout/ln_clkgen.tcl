@@ -39,7 +39,7 @@ foreach {kind spec} $kinds {
 }
 
 # Four units of 25 um in series make each delay resistor
-device ln_clkgen_resistor sky130_fd_pr__res_high_po_0p35 {l 25 nx 4 guard 1 viagb 100}
+device ln_clkgen_resistor sky130_fd_pr__res_high_po_0p35 {l 25 nx 4 guard 1}
 device ln_clkgen_capacitor sky130_fd_pr__cap_mim_m3_1 {w 9 l 9}
 
 load ln_clkgen -silent
@@ -101,6 +101,10 @@ set west {
     pd2pb  p168   pd2_x    pd1_hold pd2_m
     hd1n   n042l3 pd1_hold PD1_N    VSS
     hd1p   p084l3 pd1_hold PD1_N    VDD
+    pd2rn  n042   pd2_late pd2_rc   VSS
+    pd2rp  p084   pd2_late pd2_rc   VDD
+    pd2drn n042   pd2_drv  PD2      VSS
+    pd2drp p084   pd2_drv  PD2      VDD
     ph1dn  n100   PH1      ph1_b    VSS
     ph1dp  p200   PH1      ph1_b    VDD
     ph1in  n042   ph1_b    ph1_x    VSS
@@ -109,10 +113,6 @@ set west {
     ph1nb  n042   ph1_x    pd2_late VSS
     ph1pa  p084   ph1_m    ckn      VDD
     ph1pb  p084   ph1_x    pd2_late ph1_m
-    pd2rn  n042   pd2_late pd2_rc   VSS
-    pd2rp  p084   pd2_late pd2_rc   VDD
-    pd2drn n042   pd2_drv  PD2      VSS
-    pd2drp p084   pd2_drv  PD2      VDD
     ph1rn  n042   ph1_late ph1_rc   VSS
     ph1rp  p084   ph1_late ph1_rc   VDD
     ph1drn n042   ph1_drv  PH1      VSS
@@ -237,11 +237,12 @@ ring $axis [expr {($p_ring_bottom + $p_ring_top) / 2}] [expr {2 * $ring_half}] [
 rect nwell [expr {$axis - $ring_half - 0.6}] [expr {$p_ring_bottom - 0.6}] [expr {$axis + $ring_half + 0.6}] [expr {$p_ring_top + 0.6}]
 
 # DELAY PASSIVES
-# Resistor units in series, bottom, top, bottom joins, so both ends face
-# the channel. The capacitor sits on the axis side of its resistor, its top
-# plate (rc) facing it and its bottom plate on VSS. East cells are flipped.
+# Each capacitor sits under its resistor, above the VSS strap, with the
+# resistor's units joined bottom, top, bottom so both ends face the channel.
+# x0 is the column of the cell's driving nfet, so every cell meets its four
+# transistors alike. East cells are mirror images.
 
-set resistor_y 18.41
+set resistor_y 28.6
 set unit_x {-1.245 -0.415 0.415 1.245}
 set head 13.5
 set capacitor_y 7.9
@@ -269,34 +270,32 @@ proc delay_cell {prefix x0 side} {
     via2 $x_drv $track_y(${prefix}_drv)
     touch ${prefix}_drv $x_drv
 
-    # rc line beside the capacitor
+    # rc end over to its line, which the top plate joins on metal4
     set x_rc [expr {$x0 + $side * 3.5}]
     set x_end [lindex $ux 3]
     via1 $x_end $top
     rect metal2 [expr {min($x_end, $x_rc) - 0.19}] [expr {$top - 0.19}] [expr {max($x_end, $x_rc) + 0.19}] [expr {$top + 0.19}]
     via2 $x_rc $top
-    via3 $x_rc $capacitor_y
-    rect metal3 [expr {$x_rc - 0.15}] $capacitor_y [expr {$x_rc + 0.15}] $track_y(${prefix}_rc)
+    via3 $x_rc [expr {$top + 1.2}]
+    rect metal3 [expr {$x_rc - 0.15}] $top [expr {$x_rc + 0.15}] $track_y(${prefix}_rc)
     via2 $x_rc $track_y(${prefix}_rc)
     touch ${prefix}_rc $x_rc
 
-    # capacitor, top plate reached on metal4 from the resistor side
-    set x_cap [expr {$x0 + $side * 10.7}]
+    set x_cap [expr {$x0 + $side * 1.0}]
     if {$side > 0} {
         place ln_clkgen_capacitor $x_cap $capacitor_y
     } else {
         place_flipped ln_clkgen_capacitor $x_cap $capacitor_y
     }
-    set plate_edge [expr {$x_cap - $side * 4.535}]
-    rect metal4 [expr {min($plate_edge, $x_rc) - 0.25}] [expr {$capacitor_y - 1.0}] [expr {max($plate_edge, $x_rc) + 0.25}] [expr {$capacitor_y + 1.0}]
+    rect metal4 [expr {$x_rc - 0.25}] [expr {$capacitor_y + 3.8}] [expr {$x_rc + 0.25}] [expr {$top + 1.45}]
 
-    # bottom plate and resistor ring to the VSS strap
+    # bottom plate down to the VSS strap
     rect metal3 [expr {$x_cap - 1.5}] 0.4 [expr {$x_cap + 1.5}] [expr {$capacitor_y - 4.6}]
     foreach dx {-1.0 0 1.0} { via2 [expr {$x_cap + $dx}] 1.25 }
-    rect metal1 [expr {$x0 - 1.0}] 1.0 [expr {$x0 + 1.0}] [expr {$resistor_y - 15.0}]
 }
 
-foreach {prefix x0} {ph1 41.7 pd2 62.2} {
+foreach prefix {ph1 pd2} {
+    set x0 [expr {$axis - $column(${prefix}drn)}]
     delay_cell $prefix $x0 1
     delay_cell [mirror_net $prefix] [expr {2 * $axis - $x0}] -1
 }
