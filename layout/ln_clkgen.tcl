@@ -2,11 +2,7 @@
 
 source [file join [file dirname [info script]] procs.tcl]
 
-# Coordinates in um, origin at the lower left corner of the 160 x 98 outline.
-# The PH1 and PD2 halves sit west of x = 90 and their mirror images, PH2 and
-# PD1, east of it. Every transistor has a column of its own, nfets in the
-# south row and pfets in the north row, and each terminal drops on metal1
-# to its net's metal2 track in the channel between the rows.
+# Coordinates in um, origin at the lower left corner of the outline.
 
 set axis 90.0
 set width 160.0
@@ -33,6 +29,7 @@ foreach {kind spec} $kinds {
     } else {
         device ln_clkgen_$kind $type [list w $w l $l nf 1 guard 0 botc 0]
     }
+    # box values are in internal units of 0.005 um
     select top cell
     set half_height($kind) [expr {[lindex [box values] 3] / 200.0}]
     set terminal($kind) [expr {$l / 2.0 + 0.145}]
@@ -78,9 +75,10 @@ proc mirror_net {net} {
 }
 
 # WEST HALF
+# PH1 and PD2 logic west of x = 90, PH2 and PD1 east of it as the mirror
+# image with mirror_net applied. The input buffer's second inverter takes
+# the mirror column of the first.
 # From the axis outward: name, kind, outer terminal, gate, inner terminal.
-# The east half is its mirror image with mirror_net applied, except the
-# input buffer, whose second inverter takes the mirror column of the first.
 
 set west {
     min1n  n084   ckn      CLK      VSS
@@ -146,7 +144,8 @@ set track_y(VDD) 74.8
 set track_y(VSS) 58.1
 
 # ROWS
-# Device boxes meet the nfet row top at y = 56.2 and the pfet row bottom at 76.4.
+# nfets below the channel, pfets above it, one column a transistor. Every
+# terminal drops on metal1 to its net's track.
 
 set n_top 56.2
 set p_bottom 76.4
