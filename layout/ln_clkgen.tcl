@@ -123,31 +123,43 @@ set buffer_east {
 }
 
 # TRACKS
-# One metal2 track a net, top down from y = 71.9 at a 0.6 um pitch. Nets
-# that cross the axis come first; each net of one half then shares its
-# track with its mirror image. PH1 and PH2 keep the core's heights.
+# metal2 tracks top down from y = 71.9 at a 0.6 um pitch, each shared by
+# nets whose spans leave at least 1 um between them. A net of one half
+# shares its track with its mirror image, so every name below but the
+# crossing nets stands for two. PH1 and PH2 keep the core's heights.
 
-set crossing {PD1 PD1_N PD2 PD2_N ckn ckp}
-set local {
-    ph1_x ph1_m ph1_b pd2_late ph1_late pd2_s pd2_x pd2_m pd2_b pd2_t pd1_hold
-    ph1_drv ph1_rc pd2_drv pd2_rc
+set crossing {PD1 PD1_N PD2 PD2_N ckn ckp CLK}
+set tracks {
+    {PD1 ph1_x ph1_drv}
+    {PD1_N ph1_b ph1_rc pd2_drv}
+    {PD2 ph1_m}
+    {PD2_N}
+    {ckn}
+    {ckp}
+    {CLK ph1_late pd2_b}
+    {pd2_late pd1_hold pd2_t}
+    {pd2_x pd2_rc}
+    {pd2_m}
+    {pd2_s}
 }
 set index 0
-foreach net [concat $crossing $local CLK] {
-    set track_y($net) [expr {71.9 - 0.6 * $index}]
-    if {$net in $local} { set track_y([mirror_net $net]) $track_y($net) }
+foreach row $tracks {
+    foreach net $row {
+        set track_y($net) [expr {71.9 - 0.6 * $index}]
+        if {$net ni $crossing} { set track_y([mirror_net $net]) $track_y($net) }
+    }
     incr index
 }
 set track_y(PH1) 72.7
 set track_y(PH2) 73.7
 set track_y(VDD) 74.8
-set track_y(VSS) 58.1
+set track_y(VSS) [expr {71.9 - 0.6 * $index}]
 
 # ROWS
 # nfets below the channel, pfets above it, one column a transistor. Every
 # terminal drops on metal1 to its net's track.
 
-set n_top 56.2
+set n_top [expr {$track_y(VSS) - 1.9}]
 set p_bottom 76.4
 
 # Column centres from the axis outward, each column clear of the next by
@@ -224,8 +236,8 @@ set ring_half [expr {$x_reach + 1.2}]
 # TAP RINGS
 # Stubs cross the channel side of each ring on local interconnect only.
 
-set n_ring_bottom 53.9
-set n_ring_top 57.0
+set n_ring_bottom [expr {$n_top - 2.3}]
+set n_ring_top [expr {$n_top + 0.8}]
 ring $axis [expr {($n_ring_bottom + $n_ring_top) / 2}] [expr {2 * $ring_half}] [expr {$n_ring_top - $n_ring_bottom}] \
     {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1 viagb 100}
 
