@@ -50,18 +50,4 @@ XT4 T2 PD2_N SP1 VDD sky130_fd_pr__pfet_01v8 W=4 L=0.35 AD=1.16 AS=1.16 PD=8.58 
 * potentials; otherwise their difference reaches OUT as unchopped offset.
 XMC3 GL CP SP1 VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=32 AD=46.4 AS=49.3 PD=330 PS=350 ; 5 uA, long for the output resistance at GP
 XMC4 GP CP XP  VDD sky130_fd_pr__pfet_01v8_lvt W=320 L=4 nf=32 AD=46.4 AS=49.3 PD=330 PS=350
-
-* WIRE ESTIMATES
-CW1 D1 VSS 10f
-CW2 D2 VSS 10f
-CW3 SN1 VSS 5f
-CW4 XN VSS 5f
-CW5 T1 VSS 5f
-CW6 T2 VSS 5f
-CW7 SP1 VSS 5f
-CW8 XP VSS 5f
-CW9 GL VSS 10f
-CW12 GNL VSS 5f
-CW10 GP VSS 10f
-CW11 GN VSS 10f
 .ends ln_stage1
