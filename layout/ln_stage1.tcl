@@ -142,6 +142,10 @@ rect metal1 0 0 $width 2.0
 rect metal2 0 0 $width 2.0
 rect metal1 0 [expr {$height - 2.0}] $width $height
 rect metal2 0 [expr {$height - 2.0}] $width $height
+for {set x 1.0} {$x < $width} {set x [expr {$x + 1.0}]} {
+    via1 $x 1.0
+    via1 $x [expr {$height - 1.0}]
+}
 pin VSS metal1 0 0 $width 2.0
 pin VDD metal1 0 [expr {$height - 2.0}] $width $height
 
