@@ -10,35 +10,46 @@ set height 160.0
 set axis 120.0
 
 # SIZES
-# Finger width and count of each matched row. The top sources may be resized,
-# and the rows above them follow.
+# Finger width and unit count of each row. A cascode unit holds two fingers
+# on one shared drain. The top sources may be resized, and the rows above
+# them follow.
 
-set sink_w 5.0          ;# XMS1, XMS2: ten fingers each, W = 50
-set ncas_w 10.0         ;# XMC1, XMC2: four fingers each, W = 40
-set source_w 17.0       ;# XMP3, XMP4: four fingers each, W = 68
+set sink_w 10.0         ;# XMS1, XMS2: five fingers each, the NB diode's unit
+set sink_fingers 5
+set ncas_w 10.0         ;# XMC1, XMC2: two units each
+set source_w 17.0       ;# XMP3, XMP4: four fingers each, an even count
 set source_fingers 4
-set pcas_w 10.0         ;# XMC3, XMC4: two rows of sixteen fingers each, W = 320
-set pcas_fingers 16
-set tail_w 10.0         ;# XMT: two rows of eight fingers, W = 160
+set pcas_w 10.0         ;# XMC3, XMC4: eight units each in each of two rows
+set pcas_units 8
+set tail_w 10.0         ;# XMT: eight fingers in each of two rows
 set tail_fingers 8
 
 # UNITS
-# One finger a cell, gate contact on top. Strips are the source and drain
-# metal1 of the cell, at plus and minus strip from its centre.
+# Gate contacts on top. Tap is the offset of a gate contact's centre.
+# Strips lists the offset of each source and drain
+# metal1 strip from the unit's centre, with S or D.
 
-proc unit {cell type w l} {
+proc unit {cell type w l {nf 1}} {
     global geometry
-    device $cell $type [list w $w l $l nf 1 guard 0 topc 1 botc 0]
+    device $cell $type [list w $w l $l nf $nf guard 0 topc 1 botc 0]
     if {[string match *nfet* $type]} {
         set under 0.155; set over 0.12; set foot 0.285
     } else {
         set under 0.18; set over 0.14; set foot 0.49
     }
-    dict set geometry $cell [dict create \
-        strip [expr {$l / 2.0 + 0.145}] \
+    set finger [expr {$l + 0.29}]
+    if {$nf == 1} {
+        set strips [list [expr {-$finger / 2.0}] S [expr {$finger / 2.0}] D]
+        set span [expr {$l / 2.0 - 0.02}]
+        set tap 0
+    } else {
+        set strips [list [expr {-$finger}] S 0 D $finger S]
+        set span [expr {$l + 0.125}]
+        set tap [expr {$finger / 2.0}]
+    }
+    dict set geometry $cell [dict create strips $strips span $span tap $tap \
         bottom [expr {-$w / 2.0 - $under}] \
         gate [expr {$w / 2.0 + $over}] \
-        half [expr {$l / 2.0 - 0.02}] \
         foot [expr {$w / 2.0 + $foot}]]
 }
 
@@ -48,9 +59,9 @@ proc geo {cell key} {
 }
 
 unit ln_stage1_sink sky130_fd_pr__nfet_01v8 $sink_w 8
-unit ln_stage1_ncas sky130_fd_pr__nfet_01v8 $ncas_w 4
+unit ln_stage1_ncas sky130_fd_pr__nfet_01v8 $ncas_w 4 2
 unit ln_stage1_source sky130_fd_pr__pfet_01v8_lvt $source_w 4
-unit ln_stage1_pcas sky130_fd_pr__pfet_01v8_lvt $pcas_w 4
+unit ln_stage1_pcas sky130_fd_pr__pfet_01v8_lvt $pcas_w 4 2
 unit ln_stage1_tail sky130_fd_pr__pfet_01v8 $tail_w 4
 device ln_stage1_demod sky130_fd_pr__nfet_01v8 {w 2 l 0.15 nf 1 guard 0 topc 1 botc 0}
 device ln_stage1_switch sky130_fd_pr__pfet_01v8 {w 4 l 0.35 nf 1 guard 0 topc 0 botc 1}
@@ -75,16 +86,27 @@ proc exit {x y xcolumn} {
     via2 $xcolumn $y
 }
 
-# A row of units at pitch, centred on x0 + (n - 1) pitch / 2. Order holds a
-# role for each unit: D is a dummy, tied wholly to the rail; a role maps to
-# its drain (east strip) and source (west strip) nets. Strips run down to the
-# tracks below the row; the gates of the active units share one metal1 bar.
-# Returns the x of the first active unit and the bar's y.
+# Tracks from bottom up, 0.8 apart
+proc stack {y nets} {
+    set tracks {}
+    foreach net $nets {
+        dict set tracks $net $y
+        set y [expr {$y + 0.8}]
+    }
+    return $tracks
+}
+
+# A row of units at pitch, centred on xcentre. Order holds a role for each
+# unit: D is a dummy, tied wholly to the rail; a role maps to its drain and
+# source nets. Strips run down to the tracks below the row; the gates of the
+# active units share one metal1 bar. Returns a point on the bar clear of the
+# strips, over the first active unit.
 proc row {cell xcentre pitch y order roles rail tracks} {
-    set strip [geo $cell strip]
-    set bottom [geo $cell bottom]
+    set strips [geo $cell strips]
+    set west [lindex $strips 0]
+    set span [geo $cell span]
+    set bottom [expr {$y + [geo $cell bottom]}]
     set gate [expr {$y + [geo $cell gate]}]
-    set half [geo $cell half]
     set x0 [expr {$xcentre - ([llength $order] - 1) * $pitch / 2.0}]
     set first ""
     for {set i 0} {$i < [llength $order]} {incr i} {
@@ -92,28 +114,24 @@ proc row {cell xcentre pitch y order roles rail tracks} {
         place $cell $x $y
         set role [lindex $order $i]
         if {$role eq "D"} {
-            set drain $rail; set source $rail
-            rect metal1 [expr {$x - $strip - 0.115}] [expr {$gate - 0.45}] [expr {$x - $half + 0.3}] [expr {$gate + 0.115}]
+            set nets [list S $rail D $rail]
+            rect metal1 [expr {$x + $west - 0.115}] [expr {$gate - 0.45}] [expr {$x - $span + 0.3}] [expr {$gate + 0.115}]
+            rect metal1 [expr {$x - $span}] [expr {$gate - 0.115}] [expr {$x + $span}] [expr {$gate + 0.115}]
         } else {
             lassign [dict get $roles $role] drain source
+            set nets [list S $source D $drain]
             if {$first eq ""} {set first $x}
             set last $x
         }
-        foreach {net side} [list $source -1 $drain 1] {
-            set xs [expr {$x + $side * $strip}]
-            set yt [dict get $tracks $net]
-            rect metal1 [expr {$xs - 0.115}] [expr {$yt - 0.19}] [expr {$xs + 0.115}] [expr {$y + $bottom + 0.3}]
+        foreach {offset kind} $strips {
+            set xs [expr {$x + $offset}]
+            set yt [dict get $tracks [dict get $nets $kind]]
+            rect metal1 [expr {$xs - 0.115}] [expr {$yt - 0.19}] [expr {$xs + 0.115}] [expr {$bottom + 0.3}]
             via1 $xs $yt
         }
     }
-    rect metal1 [expr {$first - $half}] [expr {$gate - 0.115}] [expr {$last + $half}] [expr {$gate + 0.115}]
-    return [list $first $gate]
-}
-
-# Pin rectangle painted, then labelled
-proc port {name layer x1 y1 x2 y2} {
-    rect $layer $x1 $y1 $x2 $y2
-    pin $name $layer $x1 $y1 $x2 $y2
+    rect metal1 [expr {$first - $span}] [expr {$gate - 0.115}] [expr {$last + $span}] [expr {$gate + 0.115}]
+    return [list [expr {$first + [geo $cell tap]}] $gate]
 }
 
 # Rail track ends on both sides of its tap ring
@@ -121,6 +139,12 @@ proc rail {y x1 x2} {
     line $x1 $x2 $y
     via1 $x1 $y
     via1 $x2 $y
+}
+
+# Pin rectangle painted, then labelled
+proc port {name layer x1 y1 x2 y2} {
+    rect $layer $x1 $y1 $x2 $y2
+    pin $name $layer $x1 $y1 $x2 $y2
 }
 
 set psub {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1}
@@ -165,63 +189,72 @@ proc col {net} {
 }
 
 # SINKS
-# XMS1 (A) and XMS2 (B) in two rows of ten 5 um fingers, each row the other
-# mirrored in role, so both centroids fall on the axis and between the rows.
+# XMS1 (A) and XMS2 (B) interdigitated, a dummy at each end. With an odd
+# finger count the two centroids stay 0.2 of a pitch apart.
 
-set sink_roles {A {D1 VSS} B {D2 VSS}}
-set sink_rows {
-    {4.2 5.0 5.8} {D A B B A A B B A A B D}
-    {13.0 13.8 14.6} {D B A A B B A A B B A D}
+set order [list D]
+for {set i 0} {$i < $sink_fingers} {incr i} {
+    lappend order {*}[expr {$i % 2 ? {B A} : {A B}}]
 }
-ring_box 63.5 1.0 176.5 22.2 $psub {bottom top}
-foreach {ys order} $sink_rows {
-    lassign $ys yvss yd1 yd2
-    set y [expr {$yd2 + 0.6 + [geo ln_stage1_sink foot]}]
-    lassign [row ln_stage1_sink $axis 9.0 $y $order $sink_roles VSS [list VSS $yvss D1 $yd1 D2 $yd2]] first gate
-    rail $yvss 63.5 176.5
-    line [col D1] 172.0 $yd1
-    line [col D2] 172.0 $yd2
-    via2 [col D1] $yd1
-    via2 [col D2] $yd2
-    exit $first $gate [col NB]
-}
+lappend order D
+set sink_pitch 9.2
+set sink_half [expr {([llength $order] - 1) * $sink_pitch / 2.0 + 6.0}]
+set sink_west [expr {$axis - $sink_half}]
+set sink_east [expr {$axis + $sink_half}]
+set tracks [stack 4.2 {VSS D1 D2}]
+set y [expr {[dict get $tracks D2] + 0.6 + [geo ln_stage1_sink foot]}]
+lassign [row ln_stage1_sink $axis $sink_pitch $y $order {A {D1 VSS} B {D2 VSS}} VSS $tracks] first gate
+set sink_top [expr {$gate + 1.5}]
+ring_box $sink_west 1.0 $sink_east $sink_top $psub top
+rail [dict get $tracks VSS] $sink_west $sink_east
+line [col D1] [expr {$sink_east - 3.0}] [dict get $tracks D1]
+line [col D2] [expr {$sink_east - 3.0}] [dict get $tracks D2]
+via2 [col D1] [dict get $tracks D1]
+via2 [col D2] [dict get $tracks D2]
+exit $first $gate [col NB]
+set nb_low $gate
 
 # NMOS CASCODES
-# XMC1 (A) and XMC2 (B) interdigitated ABBA, a dummy at each end.
+# XMC1 (A) and XMC2 (B) as two-finger units in ABBA, a dummy at each end.
 
-set ncas_tracks {VSS 25.0 GNL 25.8 GN 26.6 SN1 27.4 XN 28.2}
-set y [expr {28.2 + 0.6 + [geo ln_stage1_ncas foot]}]
-ring_box 92.0 23.6 148.0 47.0 $psub bottom
-rect metal1 93.0 22.2 94.0 23.6
-rect metal1 146.0 22.2 147.0 23.6
-lassign [row ln_stage1_ncas $axis 5.0 $y {D A B B A A B B A D} {A {GNL SN1} B {GN XN}} VSS $ncas_tracks] first gate
-rail 25.0 92.0 148.0
-line 95.0 145.0 25.8
-line [col GN] 145.0 26.6
-line 95.0 145.0 27.4
-line 95.0 145.0 28.2
-via2 [col GNL] 25.8
-via2 [col GN] 26.6
-via2 [col SN1] 27.4
-via2 [col XN] 28.2
-via2 [col XN_LINK] 28.2
+set lower [expr {$sink_top + 1.4}]
+set ncas_tracks [stack [expr {$lower + 1.4}] {VSS GNL GN SN1 XN}]
+set y [expr {[dict get $ncas_tracks XN] + 0.6 + [geo ln_stage1_ncas foot]}]
+lassign [row ln_stage1_ncas $axis 9.5 $y {D A B B A D} {A {GNL SN1} B {GN XN}} VSS $ncas_tracks] first gate
+set ncas_west [expr {$axis - 31.0}]
+set ncas_east [expr {$axis + 31.0}]
+rail [dict get $ncas_tracks VSS] $ncas_west $ncas_east
+line [expr {[col GNL] - 0.2}] [expr {$axis + 14.5}] [dict get $ncas_tracks GNL]
+line [expr {[col GN] - 0.2}] [expr {$axis + 5.0}] [dict get $ncas_tracks GN]
+line [expr {[col XN] - 0.2}] [expr {$axis + 19.0}] [dict get $ncas_tracks SN1]
+line [expr {[col XN] - 0.2}] [expr {$axis + 19.0}] [dict get $ncas_tracks XN]
+via2 [col GNL] [dict get $ncas_tracks GNL]
+via2 [col GN] [dict get $ncas_tracks GN]
+via2 [col SN1] [dict get $ncas_tracks SN1]
+via2 [col XN] [dict get $ncas_tracks XN]
+via2 [col XN_LINK] [dict get $ncas_tracks XN]
 exit $first $gate [col CN]
+set cn_low $gate
+foreach x [list [expr {$ncas_west + 1.0}] [expr {$ncas_east - 2.0}]] {
+    rect metal1 $x $sink_top [expr {$x + 1.0}] $lower
+}
 
 # DEMODULATOR
 # XD3 XD1 | XD2 XD4 mirrored about the axis: D1 on the west half, D2 on the
 # east, SN1 and XN one device in each half. Sources and drains go down to the
 # tracks, gates up to the clock bundle.
 
-set yd 44.5
-set demod_tracks {D1 40.2 D2 41.0 SN1 41.8 XN 42.6}
+set demod_tracks [stack [expr {$gate + 1.0}] {D1 D2 SN1 XN}]
+set yd [expr {[dict get $demod_tracks XN] + 1.9}]
+set lower_top [expr {$yd + 2.5}]
+ring_box $ncas_west $lower $ncas_east $lower_top $psub bottom
+set bundle [stack [expr {$lower_top + 1.6}] {PD1 PD1_N PD2 PD2_N}]
 set demod {
     -2.25 D1 SN1 PD2
     -0.75 D1 XN  PD1
      0.75 SN1 D2 PD1
      2.25 XN  D2 PD2
 }
-set bundle {PD1 48.6 PD1_N 49.4 PD2 50.2 PD2_N 51.0}
-
 foreach {offset west east phase} $demod {
     set x [expr {$axis + $offset}]
     place ln_stage1_demod $x $yd
@@ -234,16 +267,18 @@ foreach {offset west east phase} $demod {
     rect metal1 [expr {$x - 0.115}] [expr {$yd + 1.0}] [expr {$x + 0.115}] [dict get $bundle $phase]
     via1 $x [dict get $bundle $phase]
 }
-line [col D1] [expr {[col XN_LINK] + 0.5}] 40.2
-line [col D2] [expr {[col XN_LINK] + 0.5}] 41.0
-line [col SN1] [col XN_LINK] 41.8
-line [col SN1] [col XN_LINK] 42.6
-via2 [col D1] 40.2
-via2 [col D2] 41.0
-via2 [col SN1] 41.8
-via2 [col XN_LINK] 42.6
-column [col SN1] 27.1 42.1
-column [col XN_LINK] 27.9 42.9
+
+# D1 and D2 cross the SN1 and XN links alike
+foreach net {D1 D2} {
+    line [col $net] [expr {[col XN_LINK] + 0.5}] [dict get $demod_tracks $net]
+    via2 [col $net] [dict get $demod_tracks $net]
+}
+line [col SN1] [col XN_LINK] [dict get $demod_tracks SN1]
+line [col SN1] [col XN_LINK] [dict get $demod_tracks XN]
+via2 [col SN1] [dict get $demod_tracks SN1]
+via2 [col XN_LINK] [dict get $demod_tracks XN]
+column [col SN1] [expr {[dict get $ncas_tracks SN1] - 0.3}] [expr {[dict get $demod_tracks SN1] + 0.3}]
+column [col XN_LINK] [expr {[dict get $ncas_tracks XN] - 0.3}] [expr {[dict get $demod_tracks XN] + 0.3}]
 
 # CLOCK BUNDLE
 # Every line spans both mirrored halves alike and runs east to its pin.
@@ -257,8 +292,10 @@ foreach {net y} $bundle {
 # XT3 XT1 | XT2 XT4 mirrored about the axis: T1 on the west half, T2 on the
 # east, SP1 and XP one device in each half. Gates down to the bundle.
 
-set ys 56.0
-set switch_tracks {T1 59.0 T2 59.8 SP1 60.6 XP 61.4}
+set well_bottom [expr {[dict get $bundle PD2_N] + 0.9}]
+set upper [expr {$well_bottom + 0.7}]
+set ys [expr {$upper + 3.4}]
+set switch_tracks [stack [expr {$ys + 3.0}] {T1 T2 SP1 XP}]
 set switches {
     -2.7 T1 XP  PD2_N
     -0.9 T1 SP1 PD1_N
@@ -277,49 +314,47 @@ foreach {offset west east phase} $switches {
     rect metal1 [expr {$x - 0.115}] [dict get $bundle $phase] [expr {$x + 0.115}] [expr {$ys - 2.1}]
     via1 $x [dict get $bundle $phase]
 }
-line [col T1] [expr {$axis + 3.2}] 59.0
-line [expr {$axis - 3.2}] [col T2] 59.8
-line [col SP1] [expr {$axis + 2.5}] 60.6
-line [expr {$axis - 2.5}] [col XP_LINK] 61.4
-via2 [col T1] 59.0
-via2 [col T2] 59.8
-via2 [col SP1] 60.6
-via2 [col XP_LINK] 61.4
+line [col T1] [expr {$axis + 3.2}] [dict get $switch_tracks T1]
+line [expr {$axis - 3.2}] [col T2] [dict get $switch_tracks T2]
+line [col SP1] [expr {$axis + 2.5}] [dict get $switch_tracks SP1]
+line [expr {$axis - 2.5}] [col XP_LINK] [dict get $switch_tracks XP]
+foreach net {T1 T2 SP1} {
+    via2 [col $net] [dict get $switch_tracks $net]
+}
+via2 [col XP_LINK] [dict get $switch_tracks XP]
 
 # PMOS CASCODES
-# XMC3 (A) and XMC4 (B) in two rows of sixteen fingers each, ABBA in the
-# first row and BAAB in the second, a dummy at each end of both.
+# XMC3 (A) and XMC4 (B) as two-finger units in two rows, ABBA in the first
+# and BAAB in the second, a dummy at each end of both. Each row has its own
+# tap ring, so that no p-diffusion is 15 um or more from an n-tap; the first
+# ring also holds the top switch set.
 
-set pcas_roles {A {GL SP1} B {GP XP}}
-set first_row [concat D [lrepeat [expr {$pcas_fingers / 2}] A B B A] D]
-set second_row [concat D [lrepeat [expr {$pcas_fingers / 2}] B A A B] D]
-set pcas_span [expr {([llength $first_row] - 1) * 5.0 / 2.0 + 4.5}]
-set pcas_west [expr {$axis - $pcas_span}]
-set pcas_east [expr {$axis + $pcas_span}]
+set first_row [concat D [lrepeat [expr {$pcas_units / 2}] A B B A] D]
+set second_row [concat D [lrepeat [expr {$pcas_units / 2}] B A A B] D]
+set pcas_half [expr {([llength $first_row] - 1) * 9.5 / 2.0 + 7.0}]
+set pcas_west [expr {$axis - $pcas_half}]
+set pcas_east [expr {$axis + $pcas_half}]
 
-# Each row has its own tap ring, so that no p-diffusion is 15 um or more
-# from an n-tap; the first ring also holds the top switch set.
-set ring_bottom 52.6
+set ring_bottom $upper
 set strips top
-set ytrack 62.6
+set ytrack [expr {[dict get $switch_tracks XP] + 1.2}]
 foreach order [list $first_row $second_row] {
-    set tracks {}
-    foreach net {VDD GL GP SP1 XP} {
-        dict set tracks $net $ytrack
-        set ytrack [expr {$ytrack + 0.8}]
-    }
+    set tracks [stack $ytrack {VDD GL GP SP1 XP}]
     set y [expr {[dict get $tracks XP] + 0.6 + [geo ln_stage1_pcas foot]}]
-    lassign [row ln_stage1_pcas $axis 5.0 $y $order $pcas_roles VDD $tracks] first gate
+    lassign [row ln_stage1_pcas $axis 9.5 $y $order {A {GL SP1} B {GP XP}} VDD $tracks] first gate
     rail [dict get $tracks VDD] $pcas_west $pcas_east
     foreach net {GL GP SP1 XP} {
         line [expr {$pcas_west + 2.0}] [expr {$pcas_east - 2.0}] [dict get $tracks $net]
     }
-    via2 [col GL] [dict get $tracks GL]
-    via2 [col GP] [dict get $tracks GP]
-    via2 [col XP] [dict get $tracks XP]
-    via2 [col SP1] [dict get $tracks SP1]
+    foreach net {GL GP XP SP1} {
+        via2 [col $net] [dict get $tracks $net]
+    }
     via2 [col XP_LINK] [dict get $tracks XP]
     exit $first $gate [col CP]
+    if {$strips eq "top"} {
+        set cp_low $gate
+        set pcas_first $tracks
+    }
     set ring_top [expr {$gate + 1.5}]
     ring_box $pcas_west $ring_bottom $pcas_east $ring_top $ntap $strips
     if {$strips ne "top"} {
@@ -332,28 +367,29 @@ foreach order [list $first_row $second_row] {
     set ytrack [expr {$ring_bottom + 1.2}]
 }
 set pcas_top $ring_top
-column [col SP1] 60.3 [expr {[dict get $tracks SP1] + 0.3}]
-column [col XP_LINK] 61.1 [expr {[dict get $tracks XP] + 0.3}]
+column [col SP1] [expr {[dict get $switch_tracks SP1] - 0.3}] [expr {[dict get $tracks SP1] + 0.3}]
+column [col XP_LINK] [expr {[dict get $switch_tracks XP] - 0.3}] [expr {[dict get $tracks XP] + 0.3}]
 
 # TOP SOURCES
 # XMP3 (A) and XMP4 (B) interdigitated ABBA, a dummy at each end. The row's
 # height follows the finger width.
 
 set upper_bottom [expr {$pcas_top + 1.2}]
-set ytrack [expr {$upper_bottom + 1.2}]
-set source_tracks [list VDD $ytrack T1 [expr {$ytrack + 0.8}] T2 [expr {$ytrack + 1.6}]]
-set y [expr {$ytrack + 2.2 + [geo ln_stage1_source foot]}]
+set source_tracks [stack [expr {$upper_bottom + 1.2}] {VDD T1 T2}]
+set y [expr {[dict get $source_tracks T2] + 0.6 + [geo ln_stage1_source foot]}]
 set source_order [concat D [lrepeat [expr {$source_fingers / 2}] A B B A] D]
 lassign [row ln_stage1_source $axis 5.0 $y $source_order {A {T1 VDD} B {T2 VDD}} VDD $source_tracks] first source_gate
 set source_top [expr {$source_gate + 1.5}]
-ring_box 92.0 $upper_bottom 148.0 $source_top $ntap {bottom top}
-rail $ytrack 92.0 148.0
-line 95.0 145.0 [dict get $source_tracks T1]
-line 95.0 145.0 [dict get $source_tracks T2]
-via2 [col T1] [dict get $source_tracks T1]
-via2 [col T2] [dict get $source_tracks T2]
-column [col T1] 58.7 [expr {[dict get $source_tracks T1] + 0.3}]
-column [col T2] 59.5 [expr {[dict get $source_tracks T2] + 0.3}]
+set source_west [expr {$axis - 28.0}]
+set source_east [expr {$axis + 28.0}]
+ring_box $source_west $upper_bottom $source_east $source_top $ntap {bottom top}
+rail [dict get $source_tracks VDD] $source_west $source_east
+line [expr {$source_west + 3.0}] [expr {$source_east - 3.0}] [dict get $source_tracks T1]
+line [expr {$source_west + 3.0}] [expr {$source_east - 3.0}] [dict get $source_tracks T2]
+foreach net {T1 T2} {
+    via2 [col $net] [dict get $source_tracks $net]
+    column [col $net] [expr {[dict get $switch_tracks $net] - 0.3}] [expr {[dict get $source_tracks $net] + 0.3}]
+}
 
 # GL to the top sources' gate bar
 set xgl [expr {$first + 1.0}]
@@ -362,22 +398,24 @@ line [col GL] $xgl $source_gate
 via2 [col GL] $source_gate
 
 # TAIL
-# XMT in two rows of eight fingers, a dummy at each end, west of the top
-# sources and above the column that carries TAIL to its pin.
+# XMT in two rows, a dummy at each end, west of the top sources; TAIL runs
+# down its own column to the pin.
 
 set tail_order [concat D [lrepeat $tail_fingers A] D]
 set tail_west 8.0
 set tail_east [expr {$tail_west + 4.0 + ([llength $tail_order] - 1) * 5.0 + 4.0}]
 set tail_centre [expr {($tail_west + $tail_east) / 2.0}]
 set ytrack [expr {$upper_bottom + 1.2}]
+set pb_low ""
 foreach order [list $tail_order $tail_order] {
-    set tracks [list VDD $ytrack TAIL [expr {$ytrack + 0.8}]]
-    set y [expr {$ytrack + 1.4 + [geo ln_stage1_tail foot]}]
+    set tracks [stack $ytrack {VDD TAIL}]
+    set y [expr {[dict get $tracks TAIL] + 0.6 + [geo ln_stage1_tail foot]}]
     lassign [row ln_stage1_tail $tail_centre 5.0 $y $order {A {TAIL VDD}} VDD $tracks] first gate
-    rail $ytrack $tail_west $tail_east
+    rail [dict get $tracks VDD] $tail_west $tail_east
     line [expr {$tail_west + 2.0}] [col TAIL] [dict get $tracks TAIL]
     via2 [col TAIL] [dict get $tracks TAIL]
     exit $first $gate [col PB]
+    if {$pb_low eq ""} {set pb_low $gate}
     set tail_track [dict get $tracks TAIL]
     set ytrack [expr {$gate + 1.2}]
 }
@@ -385,8 +423,8 @@ set tail_top [expr {$gate + 1.5}]
 ring_box $tail_west $upper_bottom $tail_east $tail_top $ntap {bottom top}
 
 # N-WELL AND TAP LINKS
-rect nwell [expr {$tail_west - 1.0}] 51.9 [expr {$pcas_east + 1.0}] [expr {max($tail_top, $source_top) + 0.6}]
-foreach x [list 93.0 146.0] {
+rect nwell [expr {$tail_west - 1.0}] $well_bottom [expr {$pcas_east + 1.0}] [expr {max($tail_top, $source_top) + 0.6}]
+foreach x [list [expr {$source_west + 1.0}] [expr {$source_east - 2.0}]] {
     rect metal1 $x $pcas_top [expr {$x + 1.0}] $upper_bottom
     rect metal1 $x $source_top [expr {$x + 1.0}] [expr {$height - 1.0}]
 }
@@ -397,25 +435,27 @@ set x [expr {$pcas_west + 1.5}]
 rect metal1 $x $pcas_top [expr {$x + 1.0}] $upper_bottom
 
 # LONG COLUMNS AND PINS
-column [col D1] 0 40.5
-column [col D2] 0 41.3
+foreach net {D1 D2} {
+    column [col $net] 0 [expr {[dict get $demod_tracks $net] + 0.3}]
+    port $net metal3 [expr {[col $net] - 0.3}] 0 [expr {[col $net] + 0.3}] 0.6
+}
 column [col TAIL] 0 [expr {$tail_track + 0.3}]
-port D1 metal3 [expr {[col D1] - 0.3}] 0 [expr {[col D1] + 0.3}] 0.6
-port D2 metal3 [expr {[col D2] - 0.3}] 0 [expr {[col D2] + 0.3}] 0.6
 port TAIL metal3 [expr {[col TAIL] - 0.3}] 0 [expr {[col TAIL] + 0.3}] 0.6
 
-set north {GP 63.9 GN 26.3 XP 65.5 XN 27.9 GL 63.1 GNL 25.5}
-foreach {net y1} $north {
+set north [list \
+    GP [dict get $pcas_first GP] GN [dict get $ncas_tracks GN] \
+    XP [dict get $pcas_first XP] XN [dict get $ncas_tracks XN] \
+    GL [dict get $pcas_first GL] GNL [dict get $ncas_tracks GNL]]
+foreach {net y} $north {
     set x [col $net]
-    column $x $y1 $height
+    column $x [expr {$y - 0.3}] $height
     port $net metal3 [expr {$x - 0.3}] [expr {$height - 0.6}] [expr {$x + 0.3}] $height
 }
 
-set west {PB 130.0 NB 129.0 CP 128.0 CN 127.0}
-set bottoms [dict create PB 108.0 NB 11.5 CP 76.5 CN 38.9]
-foreach {net y} $west {
+set west [list PB 130.0 $pb_low NB 129.0 $nb_low CP 128.0 $cp_low CN 127.0 $cn_low]
+foreach {net y low} $west {
     set x [col $net]
-    column $x [dict get $bottoms $net] [expr {$y + 0.3}]
+    column $x [expr {$low - 0.3}] [expr {$y + 0.3}]
     line 0 $x $y
     via2 $x $y
     port $net metal2 0 [expr {$y - 0.3}] 0.6 [expr {$y + 0.3}]
