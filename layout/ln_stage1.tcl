@@ -17,7 +17,7 @@ set axis 120.0
 set sink_w 10.0         ;# XMS1, XMS2: five fingers each, the NB diode's unit
 set sink_fingers 5
 set ncas_w 10.0         ;# XMC1, XMC2: two units each
-set source_w 17.0       ;# XMP3, XMP4: four fingers each, an even count
+set source_w 17.0       ;# XMP3, XMP4: four fingers each; an even count
 set source_fingers 4
 set pcas_w 10.0         ;# XMC3, XMC4: eight units each in each of two rows
 set pcas_units 8
@@ -380,8 +380,9 @@ set y [expr {[dict get $source_tracks T2] + 0.6 + [geo ln_stage1_source foot]}]
 set source_order [concat D [lrepeat [expr {$source_fingers / 2}] A B B A] D]
 lassign [row ln_stage1_source $axis 5.0 $y $source_order {A {T1 VDD} B {T2 VDD}} VDD $source_tracks] first source_gate
 set source_top [expr {$source_gate + 1.5}]
-set source_west [expr {$axis - 28.0}]
-set source_east [expr {$axis + 28.0}]
+set source_half [expr {([llength $source_order] - 1) * 5.0 / 2.0 + 5.5}]
+set source_west [expr {$axis - $source_half}]
+set source_east [expr {$axis + $source_half}]
 ring_box $source_west $upper_bottom $source_east $source_top $ntap {bottom top}
 rail [dict get $source_tracks VDD] $source_west $source_east
 line [expr {$source_west + 3.0}] [expr {$source_east - 3.0}] [dict get $source_tracks T1]
