@@ -18,11 +18,11 @@ XMON OUT GN VSS VSS sky130_fd_pr__nfet_01v8 W=48 L=0.5 nf=8 AD=6.96 AS=8.7 PD=50
 * FLOATING CONTROL
 * The PMOS half of each translinear loop is pfet_01v8_lvt, because two
 * pfet_01v8 gate drops do not fit 1.62 V at ss_cold.
-XMPF GN VBPAB GP VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6 ; half of MPD2 at half its current
+XMPF GN VBPAB GP VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58 ; half of MPD2 at half its current
 XMNF GP VBNAB GN VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58 ; half of MND2 at half its current
 
 * replica for the mirror branch of stage 1
-XMPFR GNL VBPAB GL VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
+XMPFR GNL VBPAB GL VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=0.5 AD=1.16 AS=1.16 PD=8.58 PS=8.58
 XMNFR GL VBNAB GNL VSS sky130_fd_pr__nfet_01v8 W=2 L=0.5 AD=0.58 AS=0.58 PD=4.58 PS=4.58
 
 * NMOS LOOP REFERENCE
@@ -31,11 +31,12 @@ XMND2 VBNAB VBNAB NX VSS sky130_fd_pr__nfet_01v8 W=4 L=0.5 AD=1.16 AS=1.16 PD=8.
 XMND1 NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
 
 * PMOS LOOP REFERENCE
-* XMPD2 and the floating PMOS are twice the width that the loop needs, to
-* lift VBPAB: at ss_cold it sat at 0.22 V and left XMNS 72 mV over its
-* saturation voltage, now 0.26 V and 113 mV.
+* VBPAB sits at 0.22 V at ss_cold, where XMNS keeps 72 mV over its
+* saturation voltage and 4.38 uA (4.50 uA at tt). Doubling XMPD2 and the
+* floating PMOS lifted VBPAB by 42 mV but moved the held offset by 0.5 to
+* 3 uV more at every corner and by 16 uV more at fs and 100 C.
 XMNS VBPAB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 5 uA, 1x the NB diode
-XMPD2 VBPAB VBPAB PX VDD sky130_fd_pr__pfet_01v8_lvt W=16 L=0.5 AD=4.64 AS=4.64 PD=32.6 PS=32.6 ; wide for VBPAB headroom
+XMPD2 VBPAB VBPAB PX VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
 XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7
 
 * CASCODED MILLER CAPS
