@@ -25,6 +25,9 @@ DECKS = ROOT / "model"
 CODES = (-68, 40, 100)  # one negative, none near zero
 BITS = 7
 OVERDRIVE = (-0.05, 0.3)  # V at the source, beyond both ends of the swing
+# The nominal circuit has no ripple, so RIPPLE is taken from one fixed
+# mismatch sample; the model yield draws its spread from the trim's row.
+RIPPLE_SEED = 2
 PRINTED = re.compile(r"^\s*(\S+)\s*=\s*(\S+)\s*$")
 
 
@@ -269,6 +272,19 @@ def held_amplifier(session, workdir, header, netlist, report):
     return high["v(out)"] - low["v(out)"], min(ends), max(ends), level_a, level_c
 
 
+def mismatch_header(header, path, seed=RIPPLE_SEED):
+    """The corner's header with the kit's mismatch switched on and a fixed seed."""
+    text = Path(header).read_text()
+    switched, count = re.subn(r"^\.param MC_MM_SWITCH=0\s*$", ".param MC_MM_SWITCH=1", text, flags=re.M)
+    if count != 1:
+        raise ModelError(f"{header}: no single '.param MC_MM_SWITCH=0' line")
+    seeded, count = re.subn(r"^\.option seed=\d+", f".option seed={seed}", switched, flags=re.M)
+    if count != 1:
+        raise ModelError(f"{header}: no single '.option seed=' line")
+    Path(path).write_text(seeded)
+    return Path(path)
+
+
 def dac_currents(session, workdir, header, netlist, level_a, level_c, report):
     """Each bit alone into A (positive sign) and into C (negative sign), over code 0."""
     path = Path(workdir) / "model_dac.spice"
@@ -351,7 +367,10 @@ def main():
         codes = (0, *CODES)
         transistors = transistor_offsets(tester, codes, out)
 
-        ripple, out_low, out_high, level_a, level_c = held_amplifier(session, workdir, header, netlist, out)
+        _, out_low, out_high, level_a, level_c = held_amplifier(session, workdir, header, netlist, out)
+        sample = mismatch_header(header, workdir / "header_mismatch.spice")
+        out(f"mismatch sample {RIPPLE_SEED}, for the ripple:")
+        ripple = held_amplifier(session, workdir, sample, netlist, out)[0]
         bits = dac_currents(session, workdir, header, netlist, level_a, level_c, out)
         gain, r_pos, r_neg = core_resistors(session, workdir, header, netlist, out)
         spice_cpu = session.close()

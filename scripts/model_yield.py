@@ -25,7 +25,8 @@ BENCH = ROOT / "model" / "ln_amp_yield_bench.sv"
 DEFAULT_VALUES = ROOT / "build" / "signoff" / "ledger_null" / "spec" / "values.csv"
 DEFAULT_WORKDIR = ROOT / "build" / "model_yield"
 COLUMNS = ["row", "where", "value", "unit", "netlist"]
-UNITS = {"offset_untrimmed": "uV", "offset_trimmed": "uV", "offset_held": "uV", "trim_step": "uV", "gain_error": "%"}
+UNITS = {"offset_untrimmed": "uV", "offset_trimmed": "uV", "offset_held": "uV", "trim_step": "uV", "gain_error": "%",
+         "chopper_ripple": "mV"}
 REQUIRED = ("offset_untrimmed", "offset_trimmed", "offset_held", "trim_step")
 
 PARTS = 1000
@@ -54,6 +55,7 @@ class Spreads:
     lsb_spread: float  # relative, one sigma
     gain_error: float  # relative rms
     drift: float  # V rms, held conditions against the trim conditions
+    ripple: float = 0.0  # V rms at OUT, clock high less clock low
     counts: dict = field(default_factory=dict)  # samples read a row
     notes: list = field(default_factory=list)
 
@@ -138,10 +140,18 @@ def spreads(rows):
         gain_error = GAIN_ERROR_DEFAULT
         notes.append(f"no gain_error rows: gain error drawn with the default {100 * GAIN_ERROR_DEFAULT:g} % rms")
 
+    # The row prints magnitudes; the sign follows the mismatch, so a part's
+    # ripple is a zero-mean normal of the magnitudes' rms.
+    if rows.get("chopper_ripple"):
+        ripple = rms([value for _, value in rows["chopper_ripple"]]) * 1e-3
+    else:
+        ripple = 0.0
+        notes.append("no chopper_ripple rows: the parts carry no ripple")
+
     counts = {name: len(rows.get(name, [])) for name in UNITS}
     counts["trim_step"] = len(lsbs)
     counts["offset_held"] = len(paired)
-    return Spreads(untrimmed, lsb, lsb_spread, gain_error, drift, counts, notes)
+    return Spreads(untrimmed, lsb, lsb_spread, gain_error, drift, ripple, counts, notes)
 
 
 # MODEL PARTS
@@ -152,11 +162,12 @@ class Part:
     vos0: float  # V, input-referred
     scale: float  # bit currents against the model's defaults
     drift: float  # V, input-referred, at every held condition
+    ripple: float = 0.0  # V at OUT, clock high less clock low
 
-    def parameters(self, source_ohms, ripple=0.0):
+    def parameters(self, source_ohms):
         bits = tuple(self.scale * current for current in NOMINAL_BITS)
         return Parameters(self.gain, self.vos0, measure.BALANCE_OHMS + source_ohms, measure.BALANCE_OHMS, bits,
-                          ripple, 0.0, 1.8)
+                          self.ripple, 0.0, 1.8)
 
 
 def draw(spreads, parts=PARTS, seed=SEED):
@@ -166,7 +177,8 @@ def draw(spreads, parts=PARTS, seed=SEED):
     scale = random.normal(spreads.lsb / NOMINAL_BITS[0], spreads.lsb_spread * spreads.lsb / NOMINAL_BITS[0], parts)
     gain = measure.GAIN_NOMINAL * (1 + random.normal(0.0, spreads.gain_error, parts))
     drift = random.normal(0.0, spreads.drift, parts)
-    return [Part(float(g), float(v), float(s), float(d)) for g, v, s, d in zip(gain, vos0, scale, drift)]
+    ripple = random.normal(0.0, spreads.ripple, parts)
+    return [Part(float(g), float(v), float(s), float(d), float(r)) for g, v, s, d, r in zip(gain, vos0, scale, drift, ripple)]
 
 
 # ICARUS BATCH
@@ -178,10 +190,10 @@ class Request:
     levels: tuple  # V at INP for the two plateaus
 
 
-def instance_lines(parts, source_ohms, ripple):
+def instance_lines(parts, source_ohms):
     lines = []
     for index, part in enumerate(parts):
-        values = part.parameters(source_ohms, ripple).overrides()
+        values = part.parameters(source_ohms).overrides()
         overrides = ", ".join(f".{name}({value:.17g})" for name, value in values.items())
         lines.append(f"ln_amp_model #({overrides}) part_{index} (.inp(inp[{index}]), .inn(inn), .clk(clk), "
                      f".sign(sign[{index}]), .mag(mag[{index}]), .out(out[{index}]));")
@@ -211,7 +223,7 @@ def read_batch(text, count):
     return means
 
 
-def run_batch(parts, requests, workdir, schedule, ripple=0.0):
+def run_batch(parts, requests, workdir, schedule):
     """All requests at one source resistance in one Icarus run; means in the order given."""
     for tool in ("iverilog", "vvp"):
         if shutil.which(tool) is None:
@@ -221,7 +233,7 @@ def run_batch(parts, requests, workdir, schedule, ripple=0.0):
         raise YieldError("a batch runs one or more parts at one source resistance")
     workdir = Path(workdir)
     workdir.mkdir(parents=True, exist_ok=True)
-    (workdir / "yield_parts.svh").write_text(instance_lines(parts, sources.pop(), ripple))
+    (workdir / "yield_parts.svh").write_text(instance_lines(parts, sources.pop()))
     inputs = [f"{index} {request.code} {request.levels[0]:.17g} {request.levels[1]:.17g}"
               for index, request in enumerate(requests)]
     (workdir / "inputs.txt").write_text("\n".join(inputs) + "\n")
@@ -275,6 +287,7 @@ class PartTester:
         self.test_offset = 0.0
         self.runs = 0
         self.periods = 0
+        self.ripple = part.ripple  # the model's square wave is its parameter
 
     def set_code(self, code):
         measure.code_bits(code)
@@ -325,8 +338,7 @@ class Outcome:
     failure: str = ""
 
 
-def trim_parts(parts, workdir, schedule, floor=measure.NOISE_FLOOR, seed=SEED, test_offsets=None, ripple=0.0,
-               report=print):
+def trim_parts(parts, workdir, schedule, floor=measure.NOISE_FLOOR, seed=SEED, test_offsets=None, report=print):
     """Run ln_trim.trim on every part, one Icarus run for each source resistance a round needs."""
     answers = [[] for _ in parts]
     outcomes = [None] * len(parts)
@@ -353,7 +365,7 @@ def trim_parts(parts, workdir, schedule, floor=measure.NOISE_FLOOR, seed=SEED, t
         for source in sorted({request.source for request in requests.values()}):
             indices = [index for index, request in requests.items() if request.source == source]
             means = run_batch([parts[index] for index in indices], [requests[index] for index in indices],
-                              workdir, schedule, ripple)
+                              workdir, schedule)
             for index, levels in zip(indices, means):
                 answers[index].append(levels)
             report(f"batch {batch + 1}: {len(indices)} parts at {source:g} Ohm")
@@ -409,7 +421,7 @@ def main(arguments=None):
             out(f"NOTE {note}")
         out(f"untrimmed offset {1e6 * found.untrimmed:.3f} uV rms, held drift {1e6 * found.drift:.3f} uV rms, "
             f"LSB {1e9 * found.lsb:.4f} nA with {100 * found.lsb_spread:.3f} % spread, "
-            f"gain error {100 * found.gain_error:.3f} % rms")
+            f"gain error {100 * found.gain_error:.3f} % rms, chopper ripple {1e3 * found.ripple:.3f} mV rms at OUT")
         out("NOTE the model has no supply or temperature term: every held condition adds the part's drift draw at INP")
 
         parts = draw(found, options.parts, options.seed)
@@ -425,11 +437,11 @@ def main(arguments=None):
     options.workdir.mkdir(parents=True, exist_ok=True)
     with (options.workdir / "parts.csv").open("w", newline="") as handle:
         writer = csv.writer(handle)
-        writer.writerow(["part", "vos0_uv", "gain", "scale", "drift_uv", "code", "untrimmed_uv", "trimmed_uv", "held_uv",
-                         "failure"])
+        writer.writerow(["part", "vos0_uv", "gain", "scale", "drift_uv", "ripple_mv", "code", "untrimmed_uv", "trimmed_uv",
+                         "held_uv", "failure"])
         for index, (part, outcome) in enumerate(zip(parts, outcomes)):
             writer.writerow([index, f"{1e6 * part.vos0:.4f}", f"{part.gain:.6f}", f"{part.scale:.6f}",
-                             f"{1e6 * part.drift:.4f}", outcome.code, f"{1e6 * outcome.untrimmed:.4f}",
+                             f"{1e6 * part.drift:.4f}", f"{1e3 * part.ripple:.4f}", outcome.code, f"{1e6 * outcome.untrimmed:.4f}",
                              f"{1e6 * outcome.trimmed:.4f}", f"{1e6 * outcome.held:.4f}", outcome.failure])
 
     failed = [outcome for outcome in outcomes if outcome.failure]
@@ -440,6 +452,11 @@ def main(arguments=None):
                                  ("held", held, HELD_STRETCH)):
         within, total = share(values, limit)
         out(f"{label} below {1e6 * limit:g} uV: {within} of {total} parts ({100 * within / total:.1f} %)")
+    # An ADC that samples OUT at an arbitrary time sees half the ripple as error.
+    sampled = np.array([abs(part.ripple) / 2 / part.gain for part in parts])
+    within, total = share(sampled, TRIMMED_LIMIT)
+    out(f"half the ripple, input-referred, below {1e6 * TRIMMED_LIMIT:g} uV: {within} of {total} parts "
+        f"(largest {1e6 * sampled.max():.1f} uV); whole chopper periods must be averaged")
     out(f"trims failed: {len(failed)}" + (f", first: {failed[0].failure}" if failed else ""))
     for name in ("untrimmed", "trimmed", "held"):
         index = worst(outcomes, name)

@@ -37,6 +37,34 @@ def model_text(offsets, gain=10.0, ripple=12e-3, low=15e-3, high=30e-3, periods=
 
 # NGSPICE PRINT LINES
 
+HEADER = """* tt
+.param MC_MM_SWITCH=0
+.param MC_PR_SWITCH=0
+.include parameters_fet_tt.spice
+.option seed=1 reltol=1e-4
+.temp 27
+"""
+
+
+def test_mismatch_header_switches_mismatch_and_seed(tmp_path):
+    (tmp_path / "header.spice").write_text(HEADER)
+    path = model_bench.mismatch_header(tmp_path / "header.spice", tmp_path / "mismatch.spice", seed=7)
+    text = path.read_text()
+    assert ".param MC_MM_SWITCH=1\n" in text and "MC_MM_SWITCH=0" not in text
+    assert ".option seed=7 reltol=1e-4" in text
+    assert ".param MC_PR_SWITCH=0" in text
+
+
+@pytest.mark.parametrize("old, new, message", [
+    (".param MC_MM_SWITCH=0\n", "", "MC_MM_SWITCH"),
+    (".option seed=1 reltol=1e-4\n", ".option reltol=1e-4\n", "seed"),
+])
+def test_mismatch_header_without_its_lines_fails(tmp_path, old, new, message):
+    (tmp_path / "header.spice").write_text(HEADER.replace(old, new))
+    with pytest.raises(model_bench.ModelError, match=message):
+        model_bench.mismatch_header(tmp_path / "header.spice", tmp_path / "mismatch.spice")
+
+
 def test_read_printed_known_values():
     lines = ["ngspice 12 -> print i(va) i(vc)", "i(va) = 1.5e-07", "i(vc) = -2.5e-11", "v(out) = 0.15"]
     assert model_bench.read_printed(lines, ["i(va)", "i(vc)"]) == {"i(va)": 1.5e-07, "i(vc)": -2.5e-11}

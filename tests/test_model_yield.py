@@ -34,6 +34,7 @@ def test_spreads_known_answer():
     assert found.lsb == pytest.approx(2.55e-9, rel=1e-9)
     assert found.lsb_spread == pytest.approx(0.1 / math.sqrt(2) / 2.55, rel=1e-6)
     assert found.gain_error == pytest.approx(math.sqrt(0.025) * 1e-2, rel=1e-9)
+    assert found.ripple == pytest.approx(math.sqrt(12.5) * 1e-3, rel=1e-9)
     assert found.notes == []
     assert found.counts["trim_step"] == 2 and found.counts["offset_held"] == 2
 
@@ -50,6 +51,12 @@ def test_missing_gain_error_takes_the_stated_default(tmp_path):
     found = model_yield.spreads(model_yield.read_values([good_without(tmp_path, "gain_error")]))
     assert found.gain_error == model_yield.GAIN_ERROR_DEFAULT
     assert found.notes and "default 0.5 % rms" in found.notes[0]
+
+
+def test_missing_ripple_gives_parts_without_ripple(tmp_path):
+    found = model_yield.spreads(model_yield.read_values([good_without(tmp_path, "chopper_ripple")]))
+    assert found.ripple == 0.0
+    assert found.notes and "no chopper_ripple rows" in found.notes[0]
 
 
 @pytest.mark.parametrize("name", ["offset_held", "offset_untrimmed", "trim_step"])
@@ -95,7 +102,7 @@ def test_bad_steps_fail(tmp_path, old, new, message):
 # DRAW
 
 def test_draw_reproduces_the_spreads():
-    given = Spreads(untrimmed=4e-6, lsb=2.5e-9, lsb_spread=0.02, gain_error=0.004, drift=8e-6)
+    given = Spreads(untrimmed=4e-6, lsb=2.5e-9, lsb_spread=0.02, gain_error=0.004, drift=8e-6, ripple=6e-3)
     parts = model_yield.draw(given, 1000, seed=1)
     vos0 = np.array([part.vos0 for part in parts])
     lsb = np.array([part.scale for part in parts]) * LSB
@@ -108,6 +115,9 @@ def test_draw_reproduces_the_spreads():
     assert np.mean(gain) == pytest.approx(10.0, rel=0.001)
     assert np.std(gain) / 10 == pytest.approx(0.004, rel=0.1)
     assert np.sqrt(np.mean(drift ** 2)) == pytest.approx(8e-6, rel=0.1)
+    ripple = np.array([part.ripple for part in parts])
+    assert np.sqrt(np.mean(ripple ** 2)) == pytest.approx(6e-3, rel=0.1)
+    assert abs(np.mean(ripple)) < 0.6e-3
     assert model_yield.draw(given, 1000, seed=1) == parts
     assert model_yield.draw(given, 1000, seed=2) != parts
 
@@ -121,9 +131,10 @@ def test_plateau_noise_known_answer():
 
 def test_known_offsets_trim_to_the_expected_codes(tmp_path):
     # 88.2 uV needs 40.15 codes through R1 || R2, -61.7 uV needs 28.08.
-    parts = [Part(gain=10.05, vos0=88.2e-6, scale=1.0, drift=-12e-6), Part(gain=9.97, vos0=-61.7e-6, scale=1.0, drift=5e-6)]
+    parts = [Part(gain=10.05, vos0=88.2e-6, scale=1.0, drift=-12e-6, ripple=15e-3),
+             Part(gain=9.97, vos0=-61.7e-6, scale=1.0, drift=5e-6, ripple=-8e-3)]
     outcomes = model_yield.trim_parts(parts, tmp_path, Schedule(average=measure.TESTER_PERIODS), floor=0.0,
-                                      ripple=15e-3, report=lambda line: None)
+                                      report=lambda line: None)
     assert [outcome.code for outcome in outcomes] == [-40, 28]
     assert [outcome.failure for outcome in outcomes] == ["", ""]
     # The model's bits: 40 is bits 5 and 3, 28 is bits 4, 3 and 2.
