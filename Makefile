@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png logic-bench flow held-skewed
+.PHONY: all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png floorplan-png logic-bench flow held-skewed
 
 all: test
 
@@ -59,6 +59,10 @@ build/gds/%.gds: layout/%.tcl layout/procs.tcl
 # Picture of the core for the documents
 layout-png: build/gds/ln_core.gds
 	$(PYTHON_EXE) scripts/layout_png.py build/gds/ln_core.gds doc/ln_core_layout.png
+
+# Picture of the six drawn blocks placed at the floorplan's origins
+floorplan-png: layout
+	$(PYTHON_EXE) scripts/floorplan_png.py build/gds doc/floorplan.png
 
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
 duty: layout

@@ -1,0 +1,63 @@
+import os
+import sys
+import tempfile
+
+import klayout.db as db
+import klayout.lay as lay
+
+# Lower-left corner of each block in the macro, from doc/floorplan.rst
+ORIGINS = {
+    "ln_trimdac": (0, 0),
+    "ln_core": (210, 0),
+    "ln_clkgen": (364, 100),
+    "ln_bias": (0, 208),
+    "ln_stage1": (210, 208),
+    "ln_output": (210, 378),
+}
+FIELD = (580, 500)
+
+
+def main():
+    if len(sys.argv) != 3:
+        sys.exit("usage: floorplan_png.py GDS_FOLDER PICTURE.png")
+    folder, png = sys.argv[1:]
+
+    macro = db.Layout()
+    macro.dbu = 0.001
+    top = macro.create_cell("ln_floorplan")
+    for block, (x, y) in ORIGINS.items():
+        path = os.path.join(folder, f"{block}.gds")
+        if not os.path.isfile(path):
+            sys.exit(f"no layout at {path}")
+        source = db.Layout()
+        source.read(path)
+        cell = macro.create_cell(block)
+        cell.copy_tree(source.top_cell())
+        box = cell.dbbox()
+        # every block is placed by its drawn lower-left corner
+        shift = db.DCplxTrans(1, 0, False, x - box.left, y - box.bottom)
+        top.insert(db.DCellInstArray(cell.cell_index(), shift))
+
+    # the outline of the field and the ripple-reduction slot
+    outline = macro.layer(235, 4)
+    top.shapes(outline).insert(db.DBox(0, 0, *FIELD))
+    top.shapes(outline).insert(db.DBox(460, 208, 580, 368))
+
+    with tempfile.TemporaryDirectory() as work:
+        merged = os.path.join(work, "ln_floorplan.gds")
+        macro.write(merged)
+        view = lay.LayoutView()
+        view.load_layout(merged, 0)
+        layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+        if os.path.isfile(layers):
+            view.load_layer_props(layers)
+        view.max_hier()
+        view.set_config("background-color", "#ffffff")
+        view.set_config("grid-visible", "false")
+        view.set_config("text-visible", "false")
+        view.zoom_fit()
+        view.save_image(png, 900, 780)
+
+
+if __name__ == "__main__":
+    main()
