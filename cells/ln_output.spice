@@ -33,8 +33,8 @@ XMND1 NX NX VSS VSS sky130_fd_pr__nfet_01v8 W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS
 * PMOS LOOP REFERENCE
 * VBPAB sits at 0.22 V at ss_cold, where XMNS keeps 72 mV over its
 * saturation voltage and 4.38 uA (4.50 uA at tt). Doubling XMPD2 and the
-* floating PMOS lifted VBPAB by 42 mV but moved the held offset by 0.5 to
-* 3 uV more at every corner and by 16 uV more at fs and 100 C.
+* floating PMOS lifted VBPAB by 42 mV, but the offset's drift from 27 to
+* 100 C grew by about 1 uV at tt, ss and ff and by 15 uV at fs.
 XMNS VBPAB NB VSS VSS sky130_fd_pr__nfet_01v8 W=10 L=8 AD=2.9 AS=2.9 PD=20.6 PS=20.6 ; 5 uA, 1x the NB diode
 XMPD2 VBPAB VBPAB PX VDD sky130_fd_pr__pfet_01v8_lvt W=8 L=0.5 AD=2.32 AS=2.32 PD=16.6 PS=16.6
 XMPD1 PX PX VDD VDD sky130_fd_pr__pfet_01v8_lvt W=40 L=2 nf=4 AD=5.8 AS=8.7 PD=41.2 PS=61.7

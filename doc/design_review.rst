@@ -352,6 +352,115 @@ fault failed a row as the benches judge it. The three findings below held.
      - tests/test_post.py (dead lowest bit, swapped sign); row
        trim_least_step.
 
+Review of the specification as built
+------------------------------------
+
+The built amplifier, with the core drawn, got a fresh review from a
+reviewer who had the specification, the plan, the cells, the benches and
+the documents, and who ran schematic operating points and clocked
+transients with the core extracted. Each finding below was repaired before
+the block it touches was drawn.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 30 12 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix, or reason for none
+     - Covered by
+   * - 35
+     - The IREF pin sat at 1.46 V at tt and 1.54 V at ss, 1.62 V, 0 C, as
+       the diode-connected cascode on top of the two-high mirror stack. A
+       pfet mirror on a 1.62 V supply, as an SoC feeds the pin, has about
+       80 mV left there, while every bench fed IREF from an ideal source on
+       its own 1.8 V.
+     - blocks use from a reference on the supply
+     - IREF is now the mirror gate, one gate-source drop above VSS, and the
+       reference and DAC cascodes take their gate from NCAS, a diode of its
+       own fed from PB. The 1:16 ratio is unchanged (the same unit on both
+       sides). Schematic operating points put the pin at 0.74 to 0.81 V at
+       tt, ss_cold, ff_hot, sf, fs, ss at 1.62 V and 100 C, and ff at
+       1.98 V and 0 C. The DAC cascode, which had 2.6 mV across it at
+       ss_cold (row 31), now has 0.27 V. Every bench, the trim fixture and
+       the model decks feed IREF from a pfet_01v8 mirror (40/4) on VDD that
+       copies a 5 uA reference, so the reference rises with VDD at
+       start-up.
+     - Every row at ss_cold; startup and startup_late (IREF 20 us late);
+       the port table of the README.
+   * - 36
+     - Under mismatch OUT carries a square wave at the clock, 10 to 22 mV
+       peak to peak on four seeds with the core extracted, which no row
+       bounds and no document states; the model's RIPPLE was zero.
+     - a hundredfold error for an ADC that samples at an arbitrary time
+     - The trim prints the ripple of its code-0 transient (OUT's mean over
+       the clock-high halves less the clock-low halves, each from 1 us
+       after its edge) as the reported row chopper_ripple at every corner
+       and seed. The model bench takes RIPPLE from a fixed mismatch sample,
+       and the model yield draws each part's ripple from the row's spread.
+       The README and datasheet state the ripple and ask the ADC to average
+       whole chopper periods until the ripple-reduction loop lands.
+     - Row chopper_ripple; tests/test_measure.py (square waves of both
+       signs, edge spikes only, short data); tests/test_trim.py.
+   * - 37
+     - `make amp` failed on a fresh clone, because signoff sim needs the
+       core's GDS and nothing built it.
+     - the main job does not run for a new user
+     - Every make target that simulates depends on `layout`, which draws
+       all six blocks.
+     - Each README command run alone on a fresh clone (README).
+   * - 38
+     - The README worked the tester's averaging out at a 36 nV/rtHz floor,
+       while the noise row gave 23.9; doc/records.rst called the crossing
+       of passives against transistors not run and pending, while it was
+       run and was not pending.
+     - stale documents
+     - Both rewritten from the runs they name.
+     - Reading.
+   * - 39
+     - At ss, 1.62 V and 0 C, VBPAB sits at 0.22 V and leaves XMNS (the
+       PMOS loop's reference current) little above its saturation voltage.
+     - margin of the quiescent current
+     - No change kept. Schematic operating points give XMNS 72 mV over its
+       saturation voltage and 4.38 uA at ss_cold against 4.50 uA at tt, so
+       the loss is 2.7 %, mostly output conductance. Doubling XMPD2 and the
+       floating PMOS lifted VBPAB by 42 mV, but the offset's drift from 27
+       to 100 C without mismatch grew by about 1 uV at tt, ss and ff and
+       by 15 uV at fs (held-phase operating points), so it was undone. The loop
+       keeps 76 to 77 degrees at ss_cold.
+     - Rows phase_margin and swing at ss_cold; the operating points in
+       doc/records.rst.
+   * - 40
+     - The held code was judged at the tt, ss and ff processes only; with
+       the core extracted, trims at sf and fs held up to about twice the
+       worst of the three.
+     - degrades offset_held on skewed silicon
+     - Recorded with `make held-skewed` (doc/records.rst). The drift comes
+       from ln_stage1: at fs and 100 C the lvt top sources' gate-source
+       drop falls to 0.30 V, which must hold their own 0.20 V, the switch
+       and the PMOS cascodes, so XMC3 and XMC4 are left at their saturation
+       voltage (1 uS of output conductance becomes 19 uS) and the few mV
+       between GL and GP turn into unchopped current, +35 uV without
+       mismatch from 27 to 100 C. Moving CP either way only trades the
+       cascodes' margin for the top sources'; the fix is a wider top stack,
+       which needs the top sources and the output PMOS resized together,
+       and is budgeted until then.
+     - make held-skewed, doc/records.rst.
+   * - 41
+     - Every point of the dac bench's code sweep fell back to gmin stepping,
+       43 to 51 CPU minutes of a 98.5-minute CI before five more blocks were
+       extracted.
+     - CI time
+     - The dac bench steps every code in one transient: a code holds for
+       1.5 us, then blends into the next over 0.1 us, under Gear
+       integration; OUT is read at the end of each hold. At tt on the
+       schematic, two samples took 18.9 and 18.6 CPU s against 103 to 112
+       for the DC sweep, and every step agreed with the sweep's within
+       0.03 uV.
+     - benches/dac.sp; tests/test_post.py (staircase of known steps, gain
+       of 20, ringing, short run); the README's CPU table.
+
 Findings of later runs
 ----------------------
 
