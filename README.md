@@ -44,7 +44,7 @@ datasheet is doc/datasheet.rst.
 | ln_clkgen | cells/ln_clkgen.spice | CLK buffer, non-overlapping PH1/PH2, overlapping PD1/PD2 with complements |
 | ln_stage1 | cells/ln_stage1.spice | long-L tail, sinks, demodulator, cascodes, chopped top sources |
 | ln_output | cells/ln_output.spice | class-AB pair, Monticelli floating control, cascoded Miller caps |
-| ln_bias | cells/ln_bias.spice | IREF reference stack, cascode and mirror biases, no feedback loop |
+| ln_bias | cells/ln_bias.spice | IREF reference mirror (the pin is its gate), its cascode gate NCAS, and the cascode and mirror biases from PB |
 | ln_trimdac | cells/ln_trimdac.spice | cascoded 1:16 mirror, three MSBs as unit-source segments, four LSBs from a MOS ladder, bit and sign steering |
 | ln_amp | cells/ln_amp.spice | the analog top |
 
@@ -56,7 +56,7 @@ datasheet is doc/datasheet.rst.
 | INP | analog in | shunt high side, 0 to 152 mV, through Rb |
 | INN | analog in | shunt low side; it carries R1's current (up to 152 uA), so it allows at most 0.5 Ohm to the shunt |
 | OUT | analog out | 0.1 V to VDD - 0.1 V into the feedback network and 10 pF |
-| IREF | analog in | 5 uA sourced into the pin from the reference's own supply |
+| IREF | analog in | 5 uA sourced into the pin, not part of IDD; the pin is the reference mirror's gate and sits at 0.74 to 0.81 V at the nine corners of doc/records.rst (schematic operating points), so a pfet_01v8 mirror on VDD keeps 0.8 V at 1.62 V; every bench feeds it that way |
 | CLK | digital in | 64 kHz, 1.8 V CMOS; high and low times equal within 10 ns, because the clock generator does not divide and any duty error turns the chopped pair offset into DC offset |
 | SIGN, MAG[6:0] | digital in | sign and magnitude of the trim code; SIGN = 0 injects into A |
 
