@@ -33,11 +33,4 @@ XMPC CP CP VDD VDD sky130_fd_pr__pfet_01v8_lvt W=4 L=2 AD=1.16 AS=1.16 PD=8.58 P
 XMP6 NCAS PB VDD VDD sky130_fd_pr__pfet_01v8 W=5 L=4 AD=1.45 AS=1.45 PD=10.6 PS=10.6 ; 1.25 uA
 XMNK NCAS NCAS VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=6.7 AD=0.12 AS=0.12 PD=1.42 PS=1.42 ; density of XMNC, mirror units near 0.3 V
 
-* WIRE ESTIMATES
-CW1 IREF VSS 20f
-CW2 PB VSS 20f
-CW3 NB VSS 20f
-CW4 CP VSS 10f
-CW5 CN VSS 10f
-CW6 NCAS VSS 10f
 .ends ln_bias
