@@ -174,6 +174,15 @@ for {set row 0} {$row < 7} {incr row} {
     lappend iref_rows $y_gate
 }
 
+# p-tap lines between the rows, joined to the ring at both ends, keep every
+# n-diffusion within the latch-up distance of a tap
+for {set row 0} {$row < 6} {incr row} {
+    set y [expr {$y_array + $row * $row_pitch + 4.45}]
+    rect li 10.0 [expr {$y - 0.085}] 190.0 [expr {$y + 0.085}]
+    rect psc 10.3 [expr {$y - 0.085}] 189.7 [expr {$y + 0.085}]
+    rect psd 10.0 [expr {$y - 0.085}] 190.0 [expr {$y + 0.085}]
+}
+
 vertical metal3 $x_source [lindex $source_rows 0] [lindex $source_rows end] 0.2
 vertical metal3 $x_stack [lindex $stack_rows 0] [lindex $stack_rows end] 0.2
 
