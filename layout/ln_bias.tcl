@@ -7,7 +7,8 @@ source [file join [file dirname [info script]] procs.tcl]
 # DEVICES
 # The mirror unit is the DAC's: a two-finger W = 2, L = 20 diffusion whose
 # middle strip is the stack node, and its W = 4, L = 1 cascode on the left,
-# gate contacts up. The trim DAC draws its unit from the same two cells.
+# gate contacts up. The trim DAC draws its unit with the same generator
+# parameters.
 
 device ln_bias_mirror_stack sky130_fd_pr__nfet_01v8 {w 2 l 20 nf 2 guard 0 topc 1 botc 0}
 device ln_bias_mirror_cascode sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc 1 botc 0}
