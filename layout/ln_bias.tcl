@@ -15,6 +15,7 @@ device ln_bias_mirror_cascode sky130_fd_pr__nfet_01v8 {w 4 l 1 nf 1 guard 0 topc
 device ln_bias_pmos_unit sky130_fd_pr__pfet_01v8 {w 5 l 4 nf 1 guard 0 topc 0 botc 1}
 device ln_bias_pmos_cascode_gate sky130_fd_pr__pfet_01v8_lvt {w 4 l 2 nf 1 guard 0 topc 0 botc 1}
 device ln_bias_nmos_unit sky130_fd_pr__nfet_01v8 {w 5 l 8 nf 1 guard 0 topc 1 botc 0}
+device ln_bias_nmos_sink sky130_fd_pr__nfet_01v8 {w 10 l 8 nf 1 guard 0 topc 1 botc 0}
 device ln_bias_nmos_cascode_gate sky130_fd_pr__nfet_01v8 {w 0.5 l 4 nf 1 guard 0 topc 1 botc 0}
 device ln_bias_nmos_dac_gate sky130_fd_pr__nfet_01v8 {w 0.42 l 6.7 nf 1 guard 0 topc 1 botc 0}
 
@@ -44,7 +45,7 @@ set x_vss_bus 188.5
 set width 200.0
 
 # SUPPLY STRAPS
-set y_vdd 85.4
+set y_vdd 90.4
 foreach {net y} [list VSS 0 VDD $y_vdd] {
     rect metal1 0 $y $width [expr {$y + 3}]
     rect metal2 0 $y $width [expr {$y + 3}]
@@ -57,7 +58,7 @@ foreach {net y} [list VSS 0 VDD $y_vdd] {
 # n-tap ring around the pfet row whose top metal1 lies under the VDD strap.
 
 set y_ring_bottom 5.5
-set y_ring_top 69.5
+set y_ring_top 74.5
 ring 100.0 [expr {($y_ring_bottom + $y_ring_top) / 2}] 180.0 [expr {$y_ring_top - $y_ring_bottom}] \
     {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1 viagb 100}
 foreach x {20 100 180} {
@@ -148,7 +149,9 @@ for {set row 0} {$row < 7} {incr row} {
     }
 
     set x_last [expr {$x_array + 3 * $unit_pitch}]
-    cascode_dummy [expr {$x_last + $cascode_offset}] $ys $y_vss
+    set x_end [expr {$x_last + $cascode_offset}]
+    place ln_bias_mirror_cascode $x_end [expr {$ys + 1.0}]
+    cascode_dummy $x_end $ys $y_vss
     horizontal metal2 $y_vss [expr {$x_array - $cascode_offset - $cascode_strip - 0.19}] $x_vss_bus
     via1 $x_vss_bus $y_vss
     if {$role eq "dummy"} {
@@ -188,76 +191,87 @@ vertical metal3 $x_source [lindex $source_rows 0] [lindex $source_rows end] 0.2
 vertical metal3 $x_stack [lindex $stack_rows 0] [lindex $stack_rows end] 0.2
 
 # NMOS BIAS ROW
-# XMN4 between the two halves of the NB diode, a dummy at each end, then
-# the CN and NCAS diodes. Drains run down to their tracks, sources to the
-# VSS line, gate contacts up.
+# The NB diode keeps the 10 um sink unit of ln_stage1 and ln_output, with
+# XMN4 beside it and a dummy of each width outside, then the CN and NCAS
+# diodes. Diffusions share one bottom edge. Drains run down to their
+# tracks, sources to the VSS line, gate contacts up.
 
-set y_nmos 64.3
-set y_nmos_bottom [expr {$y_nmos - 2.655}]
-set y_nb_gate [expr {$y_nmos + 2.62}]
-set y_ncas_low 59.6
-set y_cn_low 60.3
-set y_cp_low 61.0
+set y_nmos_bottom 61.645
+set low_tracks {CP 61.0 CN 60.3 NCAS 59.6}
+set low_columns [list CP $x_cp CN $x_cn NCAS $x_ncas]
+
+# strip offset, diffusion bottom and gate contact centre from the cell origin
+set nmos_cells {
+    ln_bias_nmos_unit {4.145 -2.655 2.62}
+    ln_bias_nmos_sink {4.145 -5.155 5.12}
+    ln_bias_nmos_cascode_gate {2.145 -0.405 0.37}
+    ln_bias_nmos_dac_gate {3.495 -0.365 0.33}
+}
+set nmos_row {
+    ln_bias_nmos_unit 30.0 dummy
+    ln_bias_nmos_unit 40.0 CP
+    ln_bias_nmos_sink 50.0 NB
+    ln_bias_nmos_sink 60.0 dummy
+    ln_bias_nmos_cascode_gate 75.0 CN
+    ln_bias_nmos_dac_gate 90.0 NCAS
+}
 
 proc nmos_source {x} {
-    vertical metal1 $x [expr {$::y_vss_line}] $::y_nmos_bottom
+    vertical metal1 $x $::y_vss_line $::y_nmos_bottom
 }
 
-foreach {x role} {30 D 40 NB 50 N4 60 NB 70 D} {
-    place ln_bias_nmos_unit $x $y_nmos
-    set left [expr {$x - 4.145}]
-    set right [expr {$x + 4.145}]
+foreach {cell x drain} $nmos_row {
+    lassign [dict get $nmos_cells $cell] strip bottom gate
+    set y [expr {$y_nmos_bottom - $bottom}]
+    set y_gate [expr {$y + $gate}]
+    set left [expr {$x - $strip}]
+    set right [expr {$x + $strip}]
+    place $cell $x $y
     nmos_source $left
-    switch $role {
-        D {
-            nmos_source $right
-            rect metal1 [expr {$left - 0.115}] [expr {$y_nmos + 2.2}] [expr {$left + 0.46}] [expr {$y_nmos + 2.735}]
-        }
-        NB {
-            rect metal1 [expr {$right - 0.46}] [expr {$y_nmos + 2.2}] [expr {$right + 0.115}] [expr {$y_nmos + 2.735}]
-            via1 $x $y_nb_gate
-        }
-        N4 {
-            strip_down $right $y_nmos_bottom $y_cp_low
-            via1 $x $y_nb_gate
-        }
+
+    if {$drain eq "dummy"} {
+        nmos_source $right
+        rect metal1 [expr {$left - 0.115}] [expr {$y_gate - 0.6}] [expr {$left + 0.345}] [expr {$y_gate + 0.115}]
+        continue
+    }
+
+    # XMN4 and the NB diode take their gates from NB tracks, one for each height
+    if {$drain eq "CP" || $drain eq "NB"} {
+        via1 $x $y_gate
+        horizontal metal2 $y_gate $x $x_nb
+        via2 $x_nb $y_gate
+        lappend nb_rows $y_gate
+    }
+    if {$drain eq "CP"} {
+        strip_down $right $y_nmos_bottom [dict get $low_tracks CP]
+        continue
+    }
+
+    # diodes: gate contact tied to the drain strip
+    rect metal1 [expr {$right - 0.345}] [expr {$y_gate - 0.6}] [expr {$right + 0.115}] [expr {$y_gate + 0.115}]
+    if {$drain ne "NB"} {
+        set y_track [dict get $low_tracks $drain]
+        strip_down $right $y_nmos_bottom $y_track
+        set x_column [dict get $low_columns $drain]
+        horizontal metal2 $y_track $right $x_column
+        via2 $x_column $y_track
     }
 }
-
-# diodes: gate contact tied to the drain strip on the right
-foreach {cell x strip diff_low gate_low gate_high y_track} {
-    ln_bias_nmos_cascode_gate 85.0 2.145 -0.405 0.255 0.485 60.3
-    ln_bias_nmos_dac_gate 100.0 3.495 -0.365 0.215 0.445 59.6
-} {
-    set y [expr {$y_nmos_bottom - $diff_low}]
-    place $cell $x $y
-    nmos_source [expr {$x - $strip}]
-    set right [expr {$x + $strip}]
-    rect metal1 [expr {$right - 0.345}] [expr {$y - 0.1}] [expr {$right + 0.115}] [expr {$y + $gate_high}]
-    strip_down $right $y_nmos_bottom $y_track
-}
-
-horizontal metal2 $y_nb_gate 40.0 $x_nb
-via2 $x_nb $y_nb_gate
-horizontal metal2 $y_cp_low 54.145 $x_cp
-via2 $x_cp $y_cp_low
-horizontal metal2 $y_cn_low 87.145 $x_cn
-via2 $x_cn $y_cn_low
-horizontal metal2 $y_ncas_low $x_ncas 103.495
-via2 $x_ncas $y_ncas_low
+horizontal metal2 [dict get $low_tracks CP] 44.145 $x_cp
+via2 $x_cp [dict get $low_tracks CP]
 
 # PMOS MIRROR ROW
 # Unit W = 5, L = 4: XMP2 four units, XMP3 two, the PB diode and XMP6 at
 # the centre, a dummy at each end. Sources left, drains right, gates down.
 
-set y_pmos 77.5
+set y_pmos 82.5
 set y_pmos_top [expr {$y_pmos + 2.68}]
 set y_pb_gate [expr {$y_pmos - 2.64}]
-set pmos_tracks {PB 81.0 NB 81.7 CN 82.4 NCAS 83.1 CP 83.8}
+set pmos_tracks {PB 86.0 NB 86.7 CN 87.4 NCAS 88.1 CP 88.8}
 
-ring 71.0 [expr {(72.6 + $y_vdd + 0.1) / 2}] 74.0 [expr {$y_vdd + 0.1 - 72.6}] \
+ring 71.0 [expr {(77.6 + $y_vdd + 0.1) / 2}] 74.0 [expr {$y_vdd + 0.1 - 77.6}] \
     {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 viagt 100}
-rect nwell 33.3 71.8 108.7 [expr {$y_vdd + 0.8}]
+rect nwell 33.3 76.8 108.7 [expr {$y_vdd + 0.8}]
 
 proc pmos_source {x} {
     vertical metal1 $x $::y_pmos_top [expr {$::y_vdd + 0.2}]
@@ -317,10 +331,10 @@ foreach {net x} [list IREF $x_iref NCAS $x_ncas] {
 }
 
 set east [list \
-    PB $x_pb $y_pb_low [dict get $pmos_tracks PB] 73.5 \
-    NB $x_nb $y_nb_gate [dict get $pmos_tracks NB] 72.5 \
-    CP $x_cp $y_cp_low [dict get $pmos_tracks CP] 71.5 \
-    CN $x_cn $y_cn_low [dict get $pmos_tracks CN] 70.5]
+    PB $x_pb $y_pb_low [dict get $pmos_tracks PB] 78.5 \
+    NB $x_nb [lindex $nb_rows 0] [dict get $pmos_tracks NB] 77.5 \
+    CP $x_cp [dict get $low_tracks CP] [dict get $pmos_tracks CP] 76.5 \
+    CN $x_cn [dict get $low_tracks CN] [dict get $pmos_tracks CN] 75.5]
 foreach {net x low high y} $east {
     vertical metal3 $x $low $high 0.2
     via2 $x $y
