@@ -11,8 +11,8 @@ source [file join [file dirname [info script]] procs.tcl]
 # rows.
 
 device ln_output_pmos_row sky130_fd_pr__pfet_01v8_lvt {w 10 l 2 nf 30 guard 0 topc 0 botc 1}
-device ln_output_pmos_unit sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.5 nf 1 guard 0 topc 0 botc 1}
-device ln_output_pmos_pair sky130_fd_pr__pfet_01v8_lvt {w 8 l 0.5 nf 2 guard 0 topc 0 botc 1}
+device ln_output_pmos_unit sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 1 guard 0 topc 0 botc 1}
+device ln_output_pmos_pair sky130_fd_pr__pfet_01v8_lvt {w 4 l 0.5 nf 2 guard 0 topc 0 botc 1}
 device ln_output_pmos_source sky130_fd_pr__pfet_01v8 {w 10 l 4 nf 2 guard 0 topc 0 botc 1}
 device ln_output_nmos_half sky130_fd_pr__nfet_01v8 {w 6 l 0.5 nf 5 guard 0 topc 1 botc 0}
 device ln_output_nmos_diode sky130_fd_pr__nfet_01v8 {w 8 l 0.5 nf 1 guard 0 topc 1 botc 0}
@@ -116,7 +116,7 @@ set y_gn 39.2
 
 # over the rows
 set y_out_pmos 58.5
-set y_px 56.0
+set y_px 55.5
 set y_hop_pmos 54.0
 set y_out_nmos 34.5
 set y_nx 36.35
@@ -202,18 +202,18 @@ horizontal metal2 $y_out_pmos [strip $x_row $l_row $n_row 2] $x_out
 horizontal metal2 $y_px [strip $x_row $l_row $n_row 8] [strip $x_diode 0.5 2 2]
 
 # FLOATING PMOS, REPLICA AND LOOP DIODE
-# L = 0.5 and 8 um fingers: MPF, the two fingers of MPD2 and MPFR in one
+# L = 0.5 and 4 um fingers: MPF, the two fingers of MPD2 and MPFR in one
 # row with a dummy at each end.
 
 foreach x [list $x_dummy_left $x_dummy_right] {
-    pmos_place ln_output_pmos_unit $x 8
+    pmos_place ln_output_pmos_unit $x 4
     to_vdd [strip $x 0.5 1 0]
     to_vdd [strip $x 0.5 1 1]
     pmos_tie [strip $x 0.5 1 0] [expr {[strip $x 0.5 1 0] - 0.115}] [expr {$x + 0.23}]
 }
 
 foreach {x xl xr} [list $x_float $x_gp $x_gn $x_replica $x_gl $x_gnl] {
-    pmos_place ln_output_pmos_unit $x 8
+    pmos_place ln_output_pmos_unit $x 4
     foreach s {0 1} xv [list $xl $xr] {
         set xs [strip $x 0.5 1 $s]
         via1 $xs $y_hop_pmos
@@ -223,7 +223,7 @@ foreach {x xl xr} [list $x_float $x_gp $x_gn $x_replica $x_gl $x_gnl] {
     pmos_gate $x $y_vbpab_gate
 }
 
-pmos_place ln_output_pmos_pair $x_diode 8
+pmos_place ln_output_pmos_pair $x_diode 4
 via1 [strip $x_diode 0.5 2 0] $y_px
 via1 [strip $x_diode 0.5 2 2] $y_px
 pmos_tie $x_diode [expr {[finger $x_diode 0.5 2 0] - 0.23}] [expr {[finger $x_diode 0.5 2 1] + 0.23}]
