@@ -7,7 +7,6 @@
 Xto_a A GATE_A TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; saturated down to A
 Xto_c C GATE_C TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; mirror of the A switch
 Xto_dump VSS GATE_DUMP TAP VDD sky130_fd_pr__pfet_01v8 W={switch_w} L={switch_l} AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; same size keeps TAP fixed
-Cwire_tap TAP VSS 2f ; wire estimate
 .ends ln_trimdac_switch
 
 * STEERING CELL
@@ -21,7 +20,6 @@ Xcascode tap PCAS SOURCE VDD sky130_fd_pr__pfet_01v8 W={cascode_w} L={cascode_l}
 Xto_a A GATE_A tap VDD sky130_fd_pr__pfet_01v8 W={switch_w} L=0.15 AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; gate low is on, saturated down to A
 Xto_c C GATE_C tap VDD sky130_fd_pr__pfet_01v8 W={switch_w} L=0.15 AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; mirror of the A switch
 Xto_dump VSS GATE_DUMP tap VDD sky130_fd_pr__pfet_01v8 W={switch_w} L=0.15 AD={0.29*switch_w} AS={0.29*switch_w} PD={2*switch_w+0.58} PS={2*switch_w+0.58} ; same size keeps tap fixed
-Cwire_tap tap VSS 2f ; wire estimate
 .ends ln_trimdac_steer
 
 * BIT DECODE
@@ -41,10 +39,6 @@ Xnand_c_p1 GATE_C GATE_DUMP VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.12
 Xnand_c_p2 GATE_C SIGN_B VDD VDD sky130_fd_pr__pfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42 ; minimum width, static load
 Xnand_c_n1 GATE_C GATE_DUMP stack_c VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42 ; minimum width, static load
 Xnand_c_n2 stack_c SIGN_B VSS VSS sky130_fd_pr__nfet_01v8 W=0.42 L=0.5 AD=0.12 AS=0.12 PD=1.42 PS=1.42 ; minimum width, static load
-Cwire_mag_n mag_n VSS 1f ; wire estimate
-Cwire_dump GATE_DUMP VSS 2f ; wire estimate
-Cwire_a GATE_A VSS 1f ; wire estimate
-Cwire_c GATE_C VSS 1f ; wire estimate
 .ends ln_trimdac_decode
 
 .subckt ln_trimdac VDD VSS NREF NCAS SIGN MAG6 MAG5 MAG4 MAG3 MAG2 MAG1 MAG0 A C
@@ -128,18 +122,5 @@ Xdecode3 VDD VSS MAG3 sign_n sign_b gate_a3 gate_c3 gate_dump3 ln_trimdac_decode
 Xdecode2 VDD VSS MAG2 sign_n sign_b gate_a2 gate_c2 gate_dump2 ln_trimdac_decode
 Xdecode1 VDD VSS MAG1 sign_n sign_b gate_a1 gate_c1 gate_dump1 ln_trimdac_decode
 Xdecode0 VDD VSS MAG0 sign_n sign_b gate_a0 gate_c0 gate_dump0 ln_trimdac_decode
-
-* WIRE ESTIMATES
-Cwire_mirror mirror_source VSS 2f
-Cwire_pgate pgate VSS 20f ; runs across 128 units
-Cwire_diode diode_drain VSS 10f
-Cwire_pcas pcas VSS 10f
-Cwire_source6 source6 VSS 6f
-Cwire_source5 source5 VSS 4f
-Cwire_source4 source4 VSS 3f
-Cwire_ladder_source ladder_source VSS 3f
-Cwire_ladder3 ladder3 VSS 3f
-Cwire_sign_n sign_n VSS 5f
-Cwire_sign_b sign_b VSS 5f
 
 .ends ln_trimdac
