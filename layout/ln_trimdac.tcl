@@ -227,6 +227,304 @@ for {set pair 0} {$pair < 8} {incr pair} {
 }
 vertical metal3 $x_pgate [expr {$y_array + 12.8}] 151.0 0.2
 
+# SEGMENT BUSES
+# West to east: the ladder segment, bits 4, 5, 6 and the diode. The ladder
+# segment turns west below the ladder, the bits turn east to their steering
+# cells, each above the next bus to its east, and the diode turns east low.
+
+set bus_end {L 134.2 4 166.8 5 165.9 6 165.0 D 141.0}
+dict for {net xb} $bus_x {
+    vertical metal3 $xb [channel_track 0 $net] [dict get $bus_end $net] 0.2
+    via2 $xb [dict get $bus_end $net]
+}
+
+# REGION WELL AND TAPS
+rect nwell 105.5 133.0 199.0 177.8
+rect metal1 196.0 134.5 198.0 195.0
+rect nsubdiff 196.2 134.7 197.8 177.5
+rect nsc 196.32 134.82 197.68 177.38
+rect viali 196.32 134.82 197.68 177.38
+tap_base 105.8 177.0 196.4 177.5
+tap_base 118.3 136.2 118.8 177.5
+tap_base 150.2 136.2 150.7 177.5
+tap_base 118.3 162.0 150.7 162.5
+rect viali 196.32 177.12 197.68 177.38
+
+# LADDER
+# Thirteen L = 20 units and a dummy at each end, turned so that each unit
+# stands 20 um tall on a 2 um pitch. Every gate is VSS; a dummy has all
+# three terminals at VSS. Each node lies on one side of the row, on a
+# metal2 track above or below it.
+
+set y_ladder 150.0
+set ladder_units {
+    dummy {}       {}
+    leg3_lower tap3 leg3
+    leg3_upper ladder3 leg3
+    series3 ladder3 ladder2
+    leg2_upper leg2 ladder2
+    leg2_lower leg2 tap2
+    series2 ladder1 ladder2
+    leg1_upper ladder1 leg1
+    leg1_lower tap1 leg1
+    series1 ladder1 ladder0
+    leg0_upper leg0 ladder0
+    leg0_lower leg0 tap0
+    end_upper end ladder0
+    end_lower end end_tap
+    dummy {}       {}
+}
+set ladder_top {ladder3 161.0 leg2 161.0 ladder1 161.0 leg0 161.0 end 161.0 tap3 161.6 tap1 161.6}
+set ladder_bottom {leg3 139.0 ladder2 139.0 leg1 139.0 ladder0 139.0 tap2 138.4 tap0 137.8 end_tap 137.2}
+
+proc ladder_x {index} {expr {120.0 + 2.0 * $index}}
+
+set ladder_spans {}
+set index 0
+foreach {name top bottom} $ladder_units {
+    set xu [ladder_x $index]
+    box ${xu}um ${y_ladder}um ${xu}um ${y_ladder}um
+    getcell ln_trimdac_ladder_unit 90 child 0 0
+    set xg [expr {$xu - 0.64}]
+    via1 $xg $y_ladder
+    if {$name eq "dummy"} {
+        rect metal1 [expr {$xu - 0.755}] [expr {$y_ladder + 9.75}] [expr {$xu + 0.68}] [expr {$y_ladder + 10.26}]
+        rect metal1 [expr {$xu - 0.755}] [expr {$y_ladder - 10.26}] [expr {$xu + 0.68}] [expr {$y_ladder - 9.75}]
+    } else {
+        set xs [expr {$xu + 0.18}]
+        set ytop [dict get $ladder_top $top]
+        vertical metal1 $xs [expr {$y_ladder + 10.03}] $ytop
+        via1 $xs $ytop
+        dict lappend ladder_spans $top $xs
+        set ybottom [dict get $ladder_bottom $bottom]
+        vertical metal1 $xs $ybottom [expr {$y_ladder - 10.03}]
+        via1 $xs $ybottom
+        dict lappend ladder_spans $bottom $xs
+    }
+    incr index
+}
+horizontal metal2 $y_ladder [expr {[ladder_x 0] - 0.64}] 153.7
+via2 153.7 $y_ladder
+vertical metal3 153.7 $y_ladder 168.3 0.2
+via_stack 153.7 168.3
+
+dict for {net xs} $ladder_spans {
+    if {[dict exists $ladder_top $net]} {
+        set y [dict get $ladder_top $net]
+    } else {
+        set y [dict get $ladder_bottom $net]
+    }
+    horizontal metal2 $y [tcl::mathfunc::min {*}$xs] [tcl::mathfunc::max {*}$xs]
+}
+
+# bottom nodes west to metal3 risers, jogging east onto their switches
+set risers {tap2 {117.0 163.6} tap0 {117.9 164.2} end_tap {118.8 163.0}}
+dict for {net position} $risers {
+    lassign $position xr yjog
+    set y [dict get $ladder_bottom $net]
+    horizontal metal2 $y $xr [lindex [dict get $ladder_spans $net] 0]
+    via2 $xr $y
+    vertical metal3 $xr $y $yjog 0.2
+    via2 $xr $yjog
+}
+
+# ladder3 west and down to its cascode
+set x_ladder3 115.3
+horizontal metal2 161.0 $x_ladder3 [lindex [dict get $ladder_spans ladder3] 0]
+via2 $x_ladder3 161.0
+vertical metal3 $x_ladder3 142.5 161.0 0.2
+via2 $x_ladder3 142.5
+
+# LADDER CASCODE
+set x_ladder_cascode 112.5
+pmos_down ln_trimdac_ladder_cascode $x_ladder_cascode 141.0 2
+via1 112.77 142.5
+horizontal metal2 142.5 112.77 $x_ladder3
+via1 112.23 141.5
+via2 112.0 141.5
+horizontal metal2 141.5 112.0 112.23
+horizontal metal3 134.2 112.0 [dict get $bus_x L] 0.2
+vertical metal3 112.0 134.2 141.5 0.2
+vertical metal1 $x_ladder_cascode 139.9 140.68 0.145
+via1 $x_ladder_cascode 139.9
+
+
+# SWITCH ROW
+# Every switch faces its gate up to the gate tracks, with its diffusion top
+# at y_switch. A cell's tap line runs below its devices; A and C leave from
+# the outer strips of each cell, down across both tracks, so each stub adds
+# alike to A and C. The tracks trade places halfway along.
+
+set y_switch 176.0
+set y_vss 168.3
+set ac_nets {A C}
+set ac_tracks {169.7 170.6}
+set x_ac_west 109.2
+set x_ac_cross [expr {($x_ac_west + 200.0) / 2}]
+set gate_x {}
+
+# pad on strip xs, pushed 0.05 um away from the device's other strip
+proc strip_pad {xs xd y} {
+    set xp [expr {$xs + ($xs > $xd ? 0.05 : -0.05)}]
+    vertical metal1 $xs $y [expr {$::y_switch - 0.2}]
+    via1 $xp $y
+    return $xp
+}
+
+proc ac_stub {net x ytop} {
+    vertical metal2 $x 169.35 $ytop 0.15
+    via2 $x [track $net $x $::ac_nets $::ac_tracks $::x_ac_cross]
+}
+
+proc vss_stub {x ytop} {
+    vertical metal2 $x $::y_vss $ytop 0.15
+    via1 $x $::y_vss
+}
+
+# devices: list of {gate_net left_net right_net}; returns the tap line y
+proc switch_cell {x0 cell w half roles} {
+    global y_switch gate_x
+    set y_tap [expr {$y_switch - $w - 0.5}]
+    set y_pad [expr {$y_tap + 0.6}]
+    set x_first 1e9
+    set x_last -1e9
+    set k 0
+    set source_pads {}
+    foreach {gate left right} $roles {
+        set x [expr {$x0 + 1.4 * $k}]
+        pmos_up $cell $x $y_switch $w
+        dict lappend gate_x $gate $x
+        foreach side {-1 1} net [list $left $right] {
+            set xs [expr {$x + $side * $half}]
+            set xd [expr {$x - $side * $half}]
+            switch -glob $net {
+                tap {
+                    vertical metal1 $xs $y_tap [expr {$y_switch - 0.2}]
+                    set x_first [expr {min($x_first, $xs)}]
+                    set x_last [expr {max($x_last, $xs)}]
+                }
+                A - C {
+                    ac_stub $net [strip_pad $xs $xd $y_pad] $y_pad
+                }
+                VSS {
+                    vss_stub [strip_pad $xs $xd $y_pad] $y_pad
+                }
+                source {
+                    lappend source_pads [strip_pad $xs $xd $y_pad]
+                }
+            }
+        }
+        incr k
+    }
+    horizontal metal1 $y_tap [expr {$x_first - 0.115}] [expr {$x_last + 0.115}] 0.15
+    if {[llength $source_pads] > 0} {
+        horizontal metal2 $y_pad {*}$source_pads 0.19
+    }
+    return $y_tap
+}
+
+horizontal metal1 $y_vss 105.5 194.0 0.25
+supply_stack 193.5 $y_vss
+vertical metal4 193.5 1.5 $y_vss 0.5
+supply_stack 193.5 1.5
+
+# LADDER SWITCHES
+# Bits 2 and 0 take their taps from risers west of the ladder, bits 3 and 1
+# straight from the tracks above it.
+set ladder_switches {2 110.0 tap2 0 114.5 tap0 3 121.025 tap3 1 126.5 tap1}
+foreach {bit x0 net} $ladder_switches {
+    set y_tap [switch_cell $x0 ln_trimdac_switch_ladder 0.42 0.245 \
+        [list gate_a$bit A tap gate_dump$bit tap VSS gate_c$bit tap C]]
+    set xt [expr {$x0 + 1.155}]
+    via1 $xt $y_tap
+    if {[dict exists $risers $net]} {
+        lassign [dict get $risers $net] xr yjog
+        horizontal metal2 $yjog $xt $xr
+    } else {
+        set xl [lindex [dict get $ladder_spans $net] 0]
+        set yjog [expr {$net eq "tap3" ? 161.6 : 163.0}]
+        vertical metal2 $xl 161.6 $yjog 0.15
+        horizontal metal2 $yjog $xt $xl
+    }
+    vertical metal2 $xt $yjog $y_tap 0.15
+}
+
+# termination dump: gate and drain at VSS, end_tap down to its riser
+set x_end 106.0
+pmos_up ln_trimdac_switch_ladder $x_end $y_switch 0.42
+vertical metal1 [expr {$x_end - 0.245}] 174.9 [expr {$y_switch - 0.2}]
+via1 [expr {$x_end - 0.295}] 174.9
+lassign [dict get $risers end_tap] xr yjog
+vertical metal2 [expr {$x_end - 0.295}] $yjog 174.9 0.15
+horizontal metal2 $yjog [expr {$x_end - 0.295}] $xr
+set y_pad [expr {$y_switch - 0.42 + 0.1}]
+vss_stub [strip_pad [expr {$x_end + 0.245}] [expr {$x_end - 0.245}] $y_pad] $y_pad
+vertical metal1 $x_end [expr {$y_switch + 0.3}] 176.9
+via1 $x_end 176.9
+rect metal2 [expr {$x_end - 0.15}] $y_pad [expr {$x_end + 0.445}] 176.9
+
+# STEERING CELLS
+# to_a, two cascode fingers around the segment's source, dump, to_c
+set steer_cells {4 163.0 ln_trimdac_switch_1 1 5 171.0 ln_trimdac_switch_2 2 6 179.0 ln_trimdac_switch_4 4}
+foreach {bit x0 cell w} $steer_cells {
+    switch_cell $x0 $cell $w 0.22 \
+        [list gate_a$bit A tap pcas tap source pcas source tap gate_dump$bit tap VSS gate_c$bit tap C]
+    set xs [expr {$x0 + 2.1}]
+    set y_pad [expr {$y_switch - $w + 0.1}]
+    set yh [dict get $bus_end $bit]
+    vertical metal2 $xs $yh $y_pad 0.15
+    via2 $xs $yh
+    horizontal metal3 $yh [dict get $bus_x $bit] $xs 0.2
+}
+
+# A AND C TRACKS
+foreach {net y} [list A [lindex $ac_tracks 0] C [lindex $ac_tracks 1]] {
+    set other [lindex $ac_tracks [expr {$net eq "A" ? 1 : 0}]]
+    if {$net eq "A"} {
+        horizontal metal3 $y $x_ac_west [expr {$x_ac_cross + 0.15}] 0.25
+        vertical metal3 $x_ac_cross $y $other 0.15
+        horizontal metal3 $other [expr {$x_ac_cross - 0.15}] 200.0 0.25
+    } else {
+        horizontal metal3 $y $x_ac_west [expr {$x_ac_cross - 1.2}] 0.25
+        via2 [expr {$x_ac_cross - 1.2}] $y
+        vertical metal2 [expr {$x_ac_cross - 1.2}] $other $y 0.15
+        horizontal metal2 $other [expr {$x_ac_cross - 1.2}] [expr {$x_ac_cross + 1.2}]
+        via2 [expr {$x_ac_cross + 1.2}] $other
+        horizontal metal3 $other [expr {$x_ac_cross + 1.2}] 200.0 0.25
+    }
+}
+pin A metal3 199.0 [expr {[lindex $ac_tracks 1] - 0.25}] 200.0 [expr {[lindex $ac_tracks 1] + 0.25}]
+pin C metal3 199.0 [expr {[lindex $ac_tracks 0] - 0.25}] 200.0 [expr {[lindex $ac_tracks 0] + 0.25}]
+
+# DIODE CASCODE AND BIAS DIODE
+# Four W = 4 fingers from diode_drain to pgate; the bias diode shares their
+# gate bar (pcas). An n-tap strip above them carries VDD.
+tap n 163.0 146.8 196.5 147.3
+foreach x {166.0 168.0 170.0 172.0} {
+    pmos_down ln_trimdac_diode_cascode $x 140.0 4
+    via1 [expr {$x - 0.27}] 141.0
+    via1 [expr {$x + 0.27}] 143.0
+}
+horizontal metal2 141.0 [dict get $bus_x D] 171.73
+via2 [dict get $bus_x D] 141.0
+horizontal metal2 143.0 166.27 174.0
+supply_stack 174.0 143.0
+vertical metal4 174.0 143.0 156.0 0.5
+
+set x_bias_diode 180.0
+pmos_down ln_trimdac_bias_diode $x_bias_diode 140.0 2
+rect metal1 165.855 139.565 190.2 139.795
+vertical metal1 182.645 139.6 140.2
+vertical metal1 177.355 141.0 146.9
+via1 190.0 139.68
+vertical metal2 190.0 139.68 191.1 0.15
+via1 190.0 191.1
+
+# PGATE ACROSS
+horizontal metal4 156.0 $x_pgate 174.0 0.5
+via3 $x_pgate 156.0
+vertical metal3 $x_pgate 151.0 156.0 0.2
+
 # OUTPUT
 snap lambda
 select top cell
