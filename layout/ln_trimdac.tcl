@@ -52,7 +52,7 @@ proc vertical {layer x y1 y2 {half 0.115}} {
 proc pmos_down {cell x ybottom w} {place $cell $x [expr {$ybottom + $w / 2.0 - 0.18}]}
 proc pmos_up {cell x ytop w} {place $cell $x [expr {$ytop - $w / 2.0 + 0.18}]}
 proc nmos_down {cell x ybottom w} {place $cell $x [expr {$ybottom + $w / 2.0 - 0.155}]}
-proc nmos_up {cell x ytop w} {place $cell $x [expr {$ytop - $w / 2.0 - 0.155}]}
+proc nmos_up {cell x ytop w} {place $cell $x [expr {$ytop - $w / 2.0 + 0.155}]}
 
 # strip s of a device of nf fingers centred on x
 proc strip {x l nf s} {
@@ -72,6 +72,7 @@ proc tap {type x1 y1 x2 y2} {
         rect psubdiff $x1 $y1 $x2 $y2
         rect psc [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     }
+    rect locali [expr {$x1 + 0.04}] [expr {$y1 + 0.04}] [expr {$x2 - 0.04}] [expr {$y2 - 0.04}]
     rect viali [expr {$x1 + 0.12}] [expr {$y1 + 0.12}] [expr {$x2 - 0.12}] [expr {$y2 - 0.12}]
     rect metal1 $x1 $y1 $x2 $y2
 }
@@ -524,6 +525,244 @@ via1 190.0 191.1
 horizontal metal4 156.0 $x_pgate 174.0 0.5
 via3 $x_pgate 156.0
 vertical metal3 $x_pgate 151.0 156.0 0.2
+
+
+# MIRROR AND BIAS TAPS
+# The mirror unit is the bias block's reference unit: one nf = 2 diffusion
+# of two W = 2, L = 20 fingers whose middle strip is the stack node, gate
+# contacts down, then the W = 4, L = 1 cascode. The bias taps are the same
+# stack at W = 0.5. East strips carry the signal, west strips VSS.
+
+set x_mirror 75.0
+set y_mirror 150.0
+set y_bias_tap 142.0
+set x_nref 70.0
+set x_ncas 99.0
+set x_pcas 104.5
+
+ring 75.0 146.0 58.0 20.0 {plus_diff_type psd plus_contact_type psc sub_type pwell full_metal 1 viagl 100}
+
+nmos_down ln_trimdac_mirror_unit $x_mirror $y_mirror 2
+nmos_down ln_trimdac_mirror_cascode $x_ncas $y_mirror 4
+nmos_down ln_trimdac_bias_tap $x_mirror $y_bias_tap 0.5
+
+set x_west [strip $x_mirror 20 2 0]
+vertical metal1 $x_west [expr {$y_mirror + 1.0}] 153.0
+horizontal metal1 153.0 46.0 $x_west
+horizontal metal1 [expr {$y_mirror + 1.0}] [strip $x_mirror 20 2 2] [strip $x_ncas 1 1 0]
+
+vertical metal1 $x_west $y_bias_tap 143.5
+horizontal metal1 143.5 46.0 $x_west
+
+foreach y [list $y_mirror $y_bias_tap] {
+    rect metal1 [expr {[finger $x_mirror 20 2 0] - 9.98}] [expr {$y - 0.39}] [expr {[finger $x_mirror 20 2 1] + 9.98}] [expr {$y - 0.16}]
+}
+
+# NREF to both gate bars, NCAS to the cascode gate
+vertical metal3 $x_nref 141.0 198.0 0.2
+foreach y [list $y_mirror $y_bias_tap] {
+    via_stack $x_nref [expr {$y - 1.0}]
+    vertical metal1 $x_nref [expr {$y - 1.0}] [expr {$y - 0.2}]
+}
+vertical metal3 $x_ncas [expr {$y_mirror - 1.1}] 198.0 0.2
+via_stack $x_ncas [expr {$y_mirror - 1.1}]
+vertical metal1 $x_ncas [expr {$y_mirror - 1.1}] [expr {$y_mirror - 0.2}]
+pin NREF metal3 [expr {$x_nref - 0.3}] 197.0 [expr {$x_nref + 0.3}] 198.0
+pin NCAS metal3 [expr {$x_ncas - 0.3}] 197.0 [expr {$x_ncas + 0.3}] 198.0
+
+# cascode drain to pgate
+set x_drain [strip $x_ncas 1 1 1]
+horizontal metal1 153.5 $x_drain 101.5
+supply_stack 101.5 153.5
+vertical metal4 101.5 153.5 156.0 0.5
+
+# pcas from the bias taps to the ladder cascode and up to the gate tracks
+set x_tap_east [strip $x_mirror 20 2 2]
+via1 $x_tap_east 142.25
+vertical metal2 $x_tap_east 139.9 142.25 0.15
+horizontal metal2 139.9 $x_tap_east $x_ladder_cascode
+via2 $x_pcas 139.9
+vertical metal3 $x_pcas 139.9 191.1 0.2
+via2 $x_pcas 191.1
+
+# pgate from the array
+via_stack $x_pgate 151.0
+
+# SUPPLY RISERS
+# The array ring and the region taps reach the straps through metal4.
+supply_stack 42.0 131.0
+vertical metal4 42.0 131.0 196.5 0.5
+supply_stack 42.0 196.5
+supply_stack 46.0 139.0
+vertical metal4 46.0 1.5 139.0 0.5
+supply_stack 46.0 1.5
+
+
+# LOGIC
+# One cell a bit, the sign buffer on top: columns of a PMOS over an NMOS
+# with a shared gate, rails top and bottom. Local tracks t0 to t2 between
+# the rows carry DUMP, the A gate and the C gate east; t3 carries mag_n in
+# metal1 and the sign lines drop onto it from metal3.
+
+set x_logic 1.5
+set y_sign_cell 170.0
+set cell_pitch 7.4
+set x_rail_vdd 14.0
+set x_rail_vss 14.9
+set x_logic_east 15.2
+
+proc column_x {k} {expr {$::x_logic + 1.0 + 2.0 * $k}}
+
+# one column: gate net and the left and right nets of each device
+proc logic_column {k y0 pmos_nets nmos_nets} {
+    set c [column_x $k]
+    set yn [expr {$y0 + 1.3}]
+    set yp [expr {$yn + 3.85}]
+    nmos_up ln_trimdac_logic_n $c [expr {$yn + 0.42}] 0.42
+    pmos_down ln_trimdac_logic_p $c $yp 0.42
+    rect metal1 [expr {$c - 0.23}] [expr {$yn + 0.58}] [expr {$c + 0.23}] [expr {$yp - 0.205}]
+    foreach side {-1 1} pnet [lindex [list $pmos_nets] 0] nnet [lindex [list $nmos_nets] 0] {
+        set xs [expr {$c + 0.395 * $side}]
+        if {$pnet eq "VDD"} {vertical metal1 $xs $yp [expr {$yp + 1.3}]}
+        if {$nnet eq "VSS"} {vertical metal1 $xs [expr {$y0 + 0.4}] [expr {$yn + 0.42}]}
+    }
+}
+
+# output column line at c + 0.6 side, from y1 to y2
+proc column_line {k side y1 y2} {
+    set c [column_x $k]
+    set x [expr {$c + 0.6 * $side}]
+    vertical metal1 $x $y1 $y2
+    return $x
+}
+
+proc logic_rails {y0} {
+    set yvdd [expr {$y0 + 1.3 + 3.85 + 1.2}]
+    set x1 $::x_logic
+    set x2 $::x_logic_east
+    tap p $x1 $y0 $x2 [expr {$y0 + 0.5}]
+    tap n $x1 $yvdd $x2 [expr {$yvdd + 0.5}]
+    rect nwell [expr {$x1 - 0.3}] [expr {$y0 + 1.3 + 3.85 - 0.6}] [expr {$x2 + 0.3}] [expr {$yvdd + 0.8}]
+    via_stack $::x_rail_vdd [expr {$yvdd + 0.25}]
+    via_stack $::x_rail_vss [expr {$y0 + 0.25}]
+}
+
+proc logic_tracks {y0} {
+    set yn [expr {$y0 + 1.3}]
+    return [list [expr {$yn + 1.25}] [expr {$yn + 1.85}] [expr {$yn + 2.45}] [expr {$yn + 3.05}]]
+}
+
+# inverter pair: input on t1 from the west pin, first output to the second
+# gate on t3, both outputs returned as column line x
+proc inverter_pair {y0 input} {
+    set yn [expr {$y0 + 1.3}]
+    set yp [expr {$yn + 3.85}]
+    lassign [logic_tracks $y0] t0 t1 t2 t3
+    logic_column 0 $y0 {VDD out} {VSS out}
+    logic_column 1 $y0 {VDD out} {VSS out}
+    foreach k {0 1} {
+        set c [column_x $k]
+        rect metal1 [expr {$c + 0.28}] $yn [expr {$c + 0.715}] [expr {$yn + 0.42}]
+        rect metal1 [expr {$c + 0.28}] $yp [expr {$c + 0.715}] [expr {$yp + 0.42}]
+        column_line $k 1 $yn [expr {$yp + 0.42}]
+    }
+    horizontal metal1 $t3 [expr {[column_x 0] + 0.6}] [column_x 1]
+    horizontal metal2 $t1 0.0 [column_x 0]
+    via1 [column_x 0] $t1
+    rect metal2 0.0 [expr {$t1 - 0.3}] 1.0 [expr {$t1 + 0.3}]
+    pin $input metal2 0.0 [expr {$t1 - 0.3}] 1.0 [expr {$t1 + 0.3}]
+}
+
+set sign_x {SIGN_N 8.5 SIGN_B 12.5}
+set logic_lines {}
+
+# sign buffer
+set y0 $y_sign_cell
+logic_rails $y0
+inverter_pair $y0 SIGN
+lassign [logic_tracks $y0] t0 t1 t2 t3
+via1 [expr {[column_x 0] + 0.6}] $t0
+horizontal metal2 $t0 [expr {[column_x 0] + 0.6}] [dict get $sign_x SIGN_N]
+via2 [dict get $sign_x SIGN_N] $t0
+via1 [expr {[column_x 1] + 0.6}] $t2
+horizontal metal2 $t2 [expr {[column_x 1] + 0.6}] [dict get $sign_x SIGN_B]
+via2 [dict get $sign_x SIGN_B] $t2
+set y_sign_n $t0
+set y_sign_b $t2
+
+for {set bit 6} {$bit >= 0} {incr bit -1} {
+    set y0 [expr {$y_sign_cell - $cell_pitch * (7 - $bit)}]
+    set yn [expr {$y0 + 1.3}]
+    set yp [expr {$yn + 3.85}]
+    lassign [logic_tracks $y0] t0 t1 t2 t3
+    logic_rails $y0
+    inverter_pair $y0 MAG$bit
+
+    # NAND for A (columns 2, 3) and for C (columns 4, 5)
+    foreach {k1 k2 t} [list 2 3 $t1 4 5 $t2] {
+        logic_column $k1 $y0 {out VDD} {out stack}
+        logic_column $k2 $y0 {VDD out} {stack VSS}
+        set c1 [column_x $k1]
+        set c2 [column_x $k2]
+        rect metal1 [expr {$c1 - 0.715}] $yn [expr {$c1 - 0.28}] [expr {$yn + 0.42}]
+        rect metal1 [expr {$c1 - 0.715}] $yp [expr {$c1 - 0.28}] [expr {$yp + 0.42}]
+        column_line $k1 -1 $yn [expr {$yp + 0.42}]
+        rect metal1 [expr {$c2 + 0.28}] $yp [expr {$c2 + 0.715}] [expr {$yp + 0.42}]
+        column_line $k2 1 [expr {$t - 0.19}] [expr {$yp + 0.42}]
+        rect metal1 [expr {$c1 + 0.28}] $yn [expr {$c2 - 0.28}] [expr {$yn + 0.42}]
+        via1 [expr {$c1 - 0.6}] $t
+        via1 [expr {$c2 + 0.6}] $t
+        via1 $c1 $t0
+    }
+    via1 [expr {[column_x 1] + 0.6}] $t0
+    foreach {net k} {SIGN_N 3 SIGN_B 5} {
+        via_stack [column_x $k] $t3
+    }
+
+    # outputs east on t0 (dump), t1 (A) and t2 (C)
+    horizontal metal2 $t0 [expr {[column_x 1] + 0.6}] $x_logic_east
+    horizontal metal2 $t1 [expr {[column_x 2] - 0.6}] $x_logic_east
+    horizontal metal2 $t2 [expr {[column_x 4] - 0.6}] $x_logic_east
+    lappend logic_lines gate_a$bit $t1 gate_c$bit $t2 gate_dump$bit $t0
+}
+set y_last_t3 $t3
+
+foreach {net x} $sign_x {
+    set ytop [expr {$net eq "SIGN_N" ? $y_sign_n : $y_sign_b}]
+    vertical metal3 $x $y_last_t3 $ytop 0.2
+}
+vertical metal3 $x_rail_vdd [expr {$y0 + 6.5}] 196.5 0.2
+via_stack $x_rail_vdd 196.5
+vertical metal3 $x_rail_vss 1.5 [expr {$y_sign_cell + 0.25}] 0.2
+via_stack $x_rail_vss 1.5
+
+# GATE TRACKS
+# Each decode output rises in metal3 east of the logic to its own metal2
+# track, which runs east above the switch row; the switch gates rise to it
+# in metal1. pcas takes the top track.
+
+set index 0
+foreach {net y} $logic_lines {
+    set xv [expr {17.0 + 0.9 * $index}]
+    set yt [expr {178.5 + 0.6 * $index}]
+    horizontal metal2 $y $x_logic_east $xv
+    via2 $xv $y
+    vertical metal3 $xv $y $yt 0.2
+    via2 $xv $yt
+    set xs [dict get $gate_x $net]
+    horizontal metal2 $yt $xv [tcl::mathfunc::max {*}$xs]
+    foreach x $xs {
+        vertical metal1 $x [expr {$y_switch + 0.3}] $yt
+        via1 $x $yt
+    }
+    incr index
+}
+set xs [dict get $gate_x pcas]
+horizontal metal2 191.1 $x_pcas 190.0
+foreach x $xs {
+    vertical metal1 $x [expr {$y_switch + 0.3}] 191.1
+    via1 $x 191.1
+}
 
 # OUTPUT
 snap lambda
