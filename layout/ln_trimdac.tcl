@@ -140,7 +140,7 @@ proc channel_track {pair net} {
     expr {$y_array + $pair_pitch * $pair + 4.5 + 0.6 * [dict get $track_of $net]}
 }
 
-ring $x_array 70.25 114.0 126.5 {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 viagl 100}
+ring 99.0 70.25 114.0 126.5 {plus_diff_type nsd plus_contact_type nsc sub_type nwell full_metal 1 viagl 100}
 rect nwell 41.5 6.5 156.5 134.0
 
 # An n-tap runs along every channel, since no unit may be more than 15 um
