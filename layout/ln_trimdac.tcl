@@ -484,14 +484,14 @@ foreach {net y} [list A [lindex $ac_tracks 0] C [lindex $ac_tracks 1]] {
     if {$net eq "A"} {
         horizontal metal3 $y $x_ac_west [expr {$x_ac_cross + 0.15}] 0.25
         vertical metal3 $x_ac_cross $y $other 0.15
-        horizontal metal3 $other [expr {$x_ac_cross - 0.15}] 200.0 0.25
+        horizontal metal3 $other [expr {$x_ac_cross - 0.15}] 199.75 0.25
     } else {
         horizontal metal3 $y $x_ac_west [expr {$x_ac_cross - 1.2}] 0.25
         via2 [expr {$x_ac_cross - 1.2}] $y
         vertical metal2 [expr {$x_ac_cross - 1.2}] $other $y 0.15
         horizontal metal2 $other [expr {$x_ac_cross - 1.2}] [expr {$x_ac_cross + 1.2}]
         via2 [expr {$x_ac_cross + 1.2}] $other
-        horizontal metal3 $other [expr {$x_ac_cross + 1.2}] 200.0 0.25
+        horizontal metal3 $other [expr {$x_ac_cross + 1.2}] 199.75 0.25
     }
 }
 pin A metal3 199.0 [expr {[lindex $ac_tracks 1] - 0.25}] 200.0 [expr {[lindex $ac_tracks 1] + 0.25}]
@@ -667,7 +667,7 @@ proc inverter_pair {y0 input} {
         column_line $k 1 $yn [expr {$yp + 0.42}]
     }
     horizontal metal1 $t3 [expr {[column_x 0] + 0.6}] [column_x 1]
-    horizontal metal2 $t1 0.0 [column_x 0]
+    horizontal metal2 $t1 0.15 [column_x 0]
     via1 [column_x 0] $t1
     rect metal2 0.0 [expr {$t1 - 0.3}] 1.0 [expr {$t1 + 0.3}]
     pin $input metal2 0.0 [expr {$t1 - 0.3}] 1.0 [expr {$t1 + 0.3}]
