@@ -105,7 +105,8 @@ foreach {net y} {VSS 0 VDD 195} {
 # The upper eight rows repeat the lower eight turned by 180 degrees about the
 # array centre, so every segment's centroid and the diode's sit on it. Rows
 # alternate down (gate below) and up (gate above) in pairs around a channel
-# of six metal2 tracks; up rows sit half a finger east of down rows, so their
+# of six metal2 tracks, the VDD track between the diode's and the
+# segments' so that no segment couples into the diode; up rows sit half a finger east of down rows, so their
 # strips interleave in the channel. A dummy row closes each end.
 
 set pitch 10.29
@@ -126,7 +127,7 @@ set lower_rows {
     {D 4 D 5}
     {L D 6 D}
 }
-set track_of {D 0 6 1 VDD 2 5 3 4 4 L 5}
+set track_of {D 0 VDD 1 6 2 5 3 4 4 L 5}
 set bus_x {L 157.0 4 157.9 5 158.8 6 159.7 D 160.6}
 
 proc array_slots {row} {
@@ -147,7 +148,7 @@ rect nwell 41.5 6.5 156.5 134.0
 # from one; VDD strips reach it through viali.
 for {set pair 0} {$pair < 9} {incr pair} {
     set y [expr {$y_array + $pair_pitch * $pair + 4.0}]
-    tap_base 45.5 [expr {$y + 1.45}] 154.5 [expr {$y + 1.95}]
+    tap_base 45.5 [expr {$y + 0.85}] 154.5 [expr {$y + 1.35}]
 }
 
 set track_ends {}
@@ -358,6 +359,7 @@ via1 $x_ladder_cascode 139.9
 
 set y_switch 176.0
 set y_vss 168.3
+set y_pcas 177.95
 set ac_nets {A C}
 set ac_tracks {169.7 170.6}
 set x_ac_west 109.2
@@ -518,8 +520,7 @@ rect metal1 165.855 139.565 190.2 139.795
 vertical metal1 182.645 139.6 140.2
 vertical metal1 177.355 141.0 146.9
 via1 190.0 139.68
-vertical metal2 190.0 139.68 191.1 0.15
-via1 190.0 191.1
+vertical metal2 190.0 139.68 $y_pcas 0.15
 
 # PGATE ACROSS
 horizontal metal4 156.0 $x_pgate 174.0 0.5
@@ -582,8 +583,8 @@ via1 $x_tap_east 142.25
 vertical metal2 $x_tap_east 139.9 142.25 0.15
 horizontal metal2 139.9 $x_tap_east $x_ladder_cascode
 via2 $x_pcas 139.9
-vertical metal3 $x_pcas 139.9 191.1 0.2
-via2 $x_pcas 191.1
+vertical metal3 $x_pcas 139.9 $y_pcas 0.2
+via2 $x_pcas $y_pcas
 
 # pgate from the array
 via_stack $x_pgate 151.0
@@ -739,12 +740,15 @@ via_stack $x_rail_vss 1.5
 # GATE TRACKS
 # Each decode output rises in metal3 east of the logic to its own metal2
 # track, which runs east above the switch row; the switch gates rise to it
-# in metal1. pcas takes the top track.
+# in metal1, across the pcas line below the tracks. pcas stays out of the
+# bundle: a gate line beside it kicked pcas, the kick reached pgate through
+# the diode cascode, and pgate took longer than a code window to recover.
+# A VDD line between pcas and the lowest track screens the rest.
 
 set index 0
 foreach {net y} $logic_lines {
     set xv [expr {17.0 + 0.9 * $index}]
-    set yt [expr {178.5 + 0.6 * $index}]
+    set yt [expr {179.5 + 0.6 * $index}]
     horizontal metal2 $y $x_logic_east $xv
     via2 $xv $y
     vertical metal3 $xv $y $yt 0.2
@@ -758,10 +762,12 @@ foreach {net y} $logic_lines {
     incr index
 }
 set xs [dict get $gate_x pcas]
-horizontal metal2 191.1 $x_pcas 190.0
+horizontal metal2 $y_pcas $x_pcas 190.0
+horizontal metal2 [expr {$y_pcas + 0.8}] [expr {$x_pcas - 1.0}] 197.0
+via1 197.0 [expr {$y_pcas + 0.8}]
 foreach x $xs {
-    vertical metal1 $x [expr {$y_switch + 0.3}] 191.1
-    via1 $x 191.1
+    vertical metal1 $x [expr {$y_switch + 0.3}] $y_pcas
+    via1 $x $y_pcas
 }
 
 # OUTPUT
