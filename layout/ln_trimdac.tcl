@@ -560,16 +560,25 @@ foreach y [list $y_mirror $y_bias_tap] {
 }
 
 # NREF to both gate bars, NCAS to the cascode gate
-vertical metal3 $x_nref 141.0 198.0 0.2
+vertical metal3 $x_nref 141.0 178.3 0.2
 foreach y [list $y_mirror $y_bias_tap] {
     via_stack $x_nref [expr {$y - 1.0}]
     vertical metal1 $x_nref [expr {$y - 1.0}] [expr {$y - 0.2}]
 }
-vertical metal3 $x_ncas [expr {$y_mirror - 1.1}] 198.0 0.2
+vertical metal3 $x_ncas [expr {$y_mirror - 1.1}] 178.3 0.2
 via_stack $x_ncas [expr {$y_mirror - 1.1}]
 vertical metal1 $x_ncas [expr {$y_mirror - 1.1}] [expr {$y_mirror - 0.2}]
-pin NREF metal3 [expr {$x_nref - 0.3}] 197.0 [expr {$x_nref + 0.3}] 198.0
-pin NCAS metal3 [expr {$x_ncas - 0.3}] 197.0 [expr {$x_ncas + 0.3}] 198.0
+# Both cross the gate tracks in metal4 over a VDD screen in metal3, so the
+# switching gates do not kick the mirror.
+foreach {net x} [list NREF $x_nref NCAS $x_ncas] {
+    via3 $x 178.3
+    vertical metal4 $x 178.3 197.5 0.25
+    via3 $x 197.5
+    rect metal3 [expr {$x - 1.0}] 178.9 [expr {$x + 1.0}] 196.6
+    via2 $x 195.8
+    rect metal3 [expr {$x - 0.3}] 197.0 [expr {$x + 0.3}] 198.0
+    pin $net metal3 [expr {$x - 0.3}] 197.0 [expr {$x + 0.3}] 198.0
+}
 
 # cascode drain to pgate
 set x_drain [strip $x_ncas 1 1 1]
@@ -741,14 +750,17 @@ via_stack $x_rail_vss 1.5
 # Each decode output rises in metal3 east of the logic to its own metal2
 # track, which runs east above the switch row; the switch gates rise to it
 # in metal1, across the pcas line below the tracks. pcas stays out of the
-# bundle: a gate line beside it kicked pcas, the kick reached pgate through
-# the diode cascode, and pgate took longer than a code window to recover.
-# A VDD line between pcas and the lowest track screens the rest.
+# bundle and behind a VDD line: beside a gate track it took a kick at every
+# code change, and the extracted steps at high codes alternated by more
+# than half a step. The tracks are grouped by kind (all A gates, then C,
+# then dump), because the A or C gate and the dump gate of one bit swing
+# in opposite directions and side by side doubled each other's load.
 
-set index 0
 foreach {net y} $logic_lines {
+    regexp {gate_(a|c|dump)(\d)} $net -> kind bit
+    set index [expr {7 * [lsearch {a c dump} $kind] + 6 - $bit}]
     set xv [expr {17.0 + 0.9 * $index}]
-    set yt [expr {179.5 + 0.6 * $index}]
+    set yt [expr {179.5 + 0.7 * $index}]
     horizontal metal2 $y $x_logic_east $xv
     via2 $xv $y
     vertical metal3 $xv $y $yt 0.2
@@ -759,7 +771,6 @@ foreach {net y} $logic_lines {
         vertical metal1 $x [expr {$y_switch + 0.3}] $yt
         via1 $x $yt
     }
-    incr index
 }
 set xs [dict get $gate_x pcas]
 horizontal metal2 $y_pcas $x_pcas 190.0
