@@ -105,9 +105,10 @@ foreach {net y} {VSS 0 VDD 195} {
 # The upper eight rows repeat the lower eight turned by 180 degrees about the
 # array centre, so every segment's centroid and the diode's sit on it. Rows
 # alternate down (gate below) and up (gate above) in pairs around a channel
-# of six metal2 tracks, the VDD track between the diode's and the
-# segments' so that no segment couples into the diode; up rows sit half a finger east of down rows, so their
-# strips interleave in the channel. A dummy row closes each end.
+# of six metal2 tracks; up rows sit a quarter finger east of the centre and
+# down rows a quarter west, so their strips interleave in the channel. A
+# dummy row closes each end. The VDD track runs between the diode's track
+# and the segments', so no segment couples into the diode.
 
 set pitch 10.29
 set x_array 100.0
