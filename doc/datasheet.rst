@@ -11,13 +11,13 @@ impedance, and a signed 8-bit trim DAC that injects current into Rb for
 positive codes and into R1 || R2 for negative ones.
 
 The macro ledger_null holds the analog top ln_amp and the trim control
-logic. The core (input chopper, input pair and resistor array) is drawn in
-Magic from the kit's device generators; every other analog block is
-hand-written SPICE on the kit's devices, and the logic is placed and routed
-on sky130_fd_sc_hd by the kit's OpenROAD flow.
+logic. Every analog block is hand-written SPICE on the kit's devices and is
+drawn in Magic from the kit's device generators to one floorplan
+(floorplan.rst); every figure below simulates all six blocks extracted. The
+logic is placed and routed on sky130_fd_sc_hd by the kit's OpenROAD flow.
 
-.. image:: ln_core_layout.png
-   :width: 300
+.. image:: floorplan.png
+   :width: 500
 
 Ports
 -----
@@ -30,7 +30,8 @@ INP             analog in    shunt high side, 0 to 152 mV, through Rb
 INN             analog in    shunt low side; carries R1's current (up to 152 uA),
                              so at most 0.5 Ohm to the shunt
 OUT             analog out   0.1 V to VDD - 0.1 V into 10 pF
-IREF            analog in    5 uA sourced into the pin
+IREF            analog in    5 uA sourced into the pin, which sits at 0.74 to
+                             0.81 V (a pfet mirror on VDD feeds it)
 CLK             digital in   64 kHz, high and low times equal within 10 ns
 RST_N           digital in   asserted low asynchronously, released on CLK
 TRIM[7:0]       digital in   trim code, two's complement

@@ -246,3 +246,78 @@ so the count stuck at one, and the same run counted 00, 01, 10, 11 at
 estimate let the step run over the flops' internal transitions. Gear alone
 did not make the whole macro load; trtol=1 did, and the macro deck keeps
 it. The RTL bench and the flow's static timing had passed throughout.
+
+dac bench holds ringing under the trapezoidal rule
+--------------------------------------------------
+
+The first transient form of the dac bench (every code a hold of one
+transient, trtol=100 to let the steps grow between codes) left OUT moving
+by about 300 uV on every hold at tt, so the steps came out wrong by up to
+9 uV. The trapezoidal rule rings undamped at the large steps of a hold.
+Under Gear integration each hold ends on the operating point, within
+0.03 uV a step of the DC sweep. Without breakpoints the steps also jumped
+over some blends and missed codes (a step of -5.6 uV), so a pulse source
+now sets a breakpoint at the start of every blend.
+
+KLU in the trim fixture
+-----------------------
+
+With five blocks extracted, `.option klu` in the trim fixture left the first
+transient of a sample unfinished after signoff's 15 minutes at tt, where
+Sparse takes about 250 s for the whole sample. The fixture stays on Sparse.
+The dac bench keeps KLU, which saves a quarter of its time there.
+
+Extracted blocks double the clocked benches' CPU time
+-----------------------------------------------------
+
+Magic extracts one device a finger and keeps the dummies, so the amplifier
+grew from about 300 device instances in the schematics to about 760, with
+about 1400 wiring capacitors. A
+trim sample at tt went from 123 CPU s (core and output stage extracted) to
+220 to 257 s with five blocks, and func from 12 to 26 s. Most timepoints
+fall on the clock edges (about 190 steps under 10 ns at each edge), so the
+trim fixture runs at trtol=20: a 2-period plateau moved by 0.04 uV
+input-referred, the untrimmed intercepts of two seeds by at most 0.016 uV,
+and a sample took 144 to 152 s.
+
+Wider PMOS loop reference undone
+--------------------------------
+
+Doubling XMPD2 and the floating PMOS lifted VBPAB by 42 mV at ss_cold, which
+the review of the built amplifier had asked for, but the held-phase offset
+without mismatch then drifted by about 1 uV more from 27 to 100 C at tt, ss
+and ff, and by 15 uV more at fs (38.5 against 22.8 uV). The sizes went back;
+doc/records.rst shows the headroom that XMNS keeps.
+
+Clock generator overlap after extraction
+----------------------------------------
+
+The first layout of ln_clkgen gave a PD overlap of 10.1 and 10.7 ns at
+ss_cold against 0 to 10 ns. The long-L hold inverter drove a 15 fF wire
+across the block's axis. Each hold inverter now sits in the other half,
+beside the gates it drives; the wire fell to 7 fF and the overlap to 7.2 ns.
+Extracted dead times are 30 to 40 % longer than the schematic's, from wire
+load on the minimum-size delay and latch nodes.
+
+DAC steps alternating after extraction
+--------------------------------------
+
+The first extracted ln_trimdac gave a smallest step of 0.105 uV at tt, and
+at ss_cold OUT was still moving at the end of the hold for code -63. The
+cascode bias line (pcas) ran beside the switch gate tracks and took a kick
+at every code change, and an A or C gate beside the dump gate of the same
+bit, which swings the other way, doubled its load. pcas now runs below the
+tracks behind a VDD line, and the gate tracks are grouped by kind (all A
+gates, then C, then dump).
+
+Finger width in the kit's models
+--------------------------------
+
+The kit's MOS models depend on the width of each finger, so a schematic
+device of W = 8 um in four fingers carries 2.94 uA where four drawn
+devices of W = 2 um carry 2.65 uA at the same gate voltage (ln_bias, tt). In
+ln_bias the PB and NCAS branches come out about 10 % lower extracted than
+in the schematic, while the layout matches the schematic in LVS. Every row
+now simulates the drawn units. In ln_stage1, 5 um fingers for the sinks
+gave an exact common centroid but cost 2.6 degrees of margin against the
+10 um sink unit of ln_bias, so the sinks keep 10 um fingers.

@@ -2,8 +2,8 @@ Records of runs outside CI
 ==========================
 
 These runs are make targets, kept out of CI for their length or because no
-locked row judges them. Every figure here is from the schematic, except
-the trim yield, which is from the model.
+locked row judges them. Each section says what its figures come from: the
+schematic, the core extracted, all six blocks extracted, or the model.
 
 Supply and temperature crossings
 --------------------------------
@@ -25,9 +25,7 @@ ff_hot   1.98     0       0.059           80.1
 ff_hot   1.62     0       0.063           80.3
 ======== ======== ======= =============== =============
 
-The crossing of passives against transistors was not run (signoff's corners
-tie the resistor and capacitor corner to the process), and is listed in
-signoff/pending.
+The crossing of passives against transistors has its own section below.
 
 CLK duty cycle
 --------------
@@ -100,6 +98,56 @@ OUT = 0.75 V, where the PMOS (81 to 99 uA) also sources the network. No
 block stopped working and no row's limit was missed at these crossings. The
 same run repeated the supply and temperature crossings at the three corners
 with func from 0.045 to 0.094 % and margins from 72.9 to 77.4 degrees.
+
+IREF pin and the DAC cascode
+----------------------------
+
+IREF is the reference mirror's gate, and the reference and DAC cascodes
+take their gate from NCAS. Operating points of the whole amplifier with the
+clock held high, 75 mV in, IREF fed from the benches' pfet_01v8 mirror on
+VDD, schematic, no mismatch (a scratch copy of benches/unit/output_op.sp
+with prints):
+
+========== ======= ======= ========= ========= ================ ================
+corner     VDD (V) T (C)   IREF (V)  NCAS (V)  mirror drain (V) DAC cascode VDS
+========== ======= ======= ========= ========= ================ ================
+tt         1.80    27      0.775     0.995     0.380            0.521
+ss_cold    1.62    0       0.800     1.042     0.386            0.269
+ff_hot     1.98    100     0.743     0.957     0.411            0.824
+sf         1.80    27      0.746     0.947     0.364            0.498
+fs         1.80    27      0.805     1.044     0.397            0.542
+ss         1.62    100     0.783     1.065     0.470            0.384
+ff         1.98    0       0.762     0.942     0.334            0.702
+fs         1.62    0       0.810     1.037     0.372            0.331
+sf         1.62    0       0.751     0.940     0.340            0.287
+========== ======= ======= ========= ========= ================ ================
+
+The pin stays within 0.74 to 0.81 V, so the feeding mirror keeps at least
+0.81 V at 1.62 V. Before, the pin sat at 1.46 V (tt) to 1.53 V (ss_cold),
+and the DAC cascode had 2.6 mV across it at ss_cold. The mirror units'
+drains sit 0.33 to 0.47 V above VSS against a saturation voltage of 0.14
+to 0.19 V. With ln_bias extracted the pin sits at 0.775 V at tt.
+
+Output stage's loop reference at ss_cold
+----------------------------------------
+
+XMNS sets the PMOS translinear loop's reference current from NB, and at
+ss_cold its drain (VBPAB) sits low. The same scratch deck, schematic,
+clock held high, 75 mV in:
+
+============================ ========== ========== =========== ==========
+case                          XMNS (uA)  VDS (V)    VDSAT (V)   XMON (uA)
+============================ ========== ========== =========== ==========
+tt, nominal                   4.50       0.681      0.158       13.2
+ss_cold, nominal              4.38       0.217      0.145       10.0
+ss_cold, six mismatch seeds   4.38-4.64  0.210-0.217 0.145-0.149 9.0-10.5
+============================ ========== ========== =========== ==========
+
+XMNS keeps 64 to 72 mV over its saturation voltage, and its current is
+2.7 % below tt, mostly through its output conductance; the quiescent
+current follows the process more than this. The loop keeps 76 to 78
+degrees of margin at ss_cold and the swing row is met there, so the
+reference was left as it is (doc/design_review.rst).
 
 Resistance balancing
 --------------------

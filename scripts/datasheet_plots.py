@@ -14,6 +14,10 @@ import numpy as np  # noqa: E402
 sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "benches"))
 import post  # noqa: E402
 
+sys.path.insert(0, os.path.join(os.path.dirname(os.path.abspath(__file__)), "..", "trim"))
+import measure  # noqa: E402
+from tester import Schedule  # noqa: E402
+
 CORNERS = ["tt", "ss_cold", "ff_hot"]
 SIZE = (5.0, 3.2)
 
@@ -125,15 +129,27 @@ def offsets(run, folder):
 
 
 # RIPPLE AT THE CLOCK
+# The nominal circuit has none; under mismatch the trim's code-0 transient
+# shows it, two whole periods after its settling.
 
 def ripple(run, folder):
-    time, out, edges, level = clocked(found(run, "func", "tt", "func.txt"))
-    start = edges[-4]
-    window = time >= start
+    logs = sorted(glob.glob(os.path.join(run, "spec", "trim", "tt*", "plateau_001.txt")))
+    if not logs:
+        raise SystemExit(f"no trim plateaus at tt under {run}")
+    schedule = Schedule()
+    start = schedule.first_window()[0]
+    stop = start + 2 * schedule.period
     figure, axis = plt.subplots(figsize=SIZE)
-    axis.plot((time[window] - start) * 1e6, (out[window] - 0.75) * 1e3)
-    axis.set_xlabel("time from the fourth-last rising CLK edge (us)")
-    axis.set_ylabel("OUT - 0.75 V (mV)")
+    for path in logs:
+        waveform = measure.read_waveform(open(path).read(), ["v(out)", "v(tsense)"])
+        time, out = waveform["time"], waveform["v(out)"]
+        window = (time >= start) & (time <= stop)
+        mean = measure.window_average(time, out, start, stop)
+        sample = re.search(r"sample_(\d+)", path).group(1)
+        axis.plot((time[window] - start) * 1e6, (out[window] - mean) * 1e3, label=f"seed {sample}")
+    axis.set_xlabel("time from a rising CLK edge (us), 15 mV in, code 0")
+    axis.set_ylabel("OUT less its mean (mV)")
+    axis.legend(fontsize=7, ncol=3)
     axis.grid(alpha=0.3)
     save(figure, os.path.join(folder, "plot_ripple.png"))
 

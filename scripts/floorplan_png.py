@@ -10,7 +10,7 @@ ORIGINS = {
     "ln_trimdac": (0, 0),
     "ln_core": (210, 0),
     "ln_clkgen": (364, 100),
-    "ln_bias": (0, 208),
+    "ln_bias": (0, 259.5),
     "ln_stage1": (210, 208),
     "ln_output": (210, 378),
 }
@@ -40,8 +40,10 @@ def main():
 
     # the outline of the field and the ripple-reduction slot
     outline = macro.layer(235, 4)
-    top.shapes(outline).insert(db.DBox(0, 0, *FIELD))
-    top.shapes(outline).insert(db.DBox(460, 208, 580, 368))
+    width, height = FIELD
+    for corners in ([(0, 0), (width, 0), (width, height), (0, height), (0, 0)],
+                    [(460, 208), (580, 208), (580, 368), (460, 368), (460, 208)]):
+        top.shapes(outline).insert(db.DPath([db.DPoint(x, y) for x, y in corners], 1.0))
 
     with tempfile.TemporaryDirectory() as work:
         merged = os.path.join(work, "ln_floorplan.gds")

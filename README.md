@@ -11,17 +11,17 @@ chopper inputs see the same impedance and the switches split their charge
 alike.
 
 Every analog block is hand-written transistor-level SPICE on the kit's
-devices. The core (input chopper, input pair and resistor array) is drawn
-by layout/ln_core.tcl from the kit's Magic generators, 28391 um2, DRC and
-LVS clean, and every row simulates it extracted; the other blocks are
-simulated as schematics with estimated wire loads. A real-number
+devices, and every block is drawn by its own short Magic Tcl script from
+the kit's generators to one floorplan (doc/floorplan.rst). Each drawn block
+passes DRC and LVS in a configuration of its own, and every row of the
+specification simulates all six blocks extracted. A real-number
 SystemVerilog model of ln_amp runs in Icarus Verilog with parameters from
 block simulations at each corner. The trim control logic (rtl/ln_trim_ctrl.sv)
 is checked by an Icarus bench around the model and goes through the kit's
 OpenROAD flow, and the macro ledger_null joins its cells to ln_amp. The
 datasheet is doc/datasheet.rst.
 
-![Core layout](doc/ln_core_layout.png)
+![The six drawn blocks at their floorplan origins](doc/floorplan.png)
 
 ## Block diagram
 
@@ -47,6 +47,46 @@ datasheet is doc/datasheet.rst.
 | ln_bias | cells/ln_bias.spice | IREF reference mirror (the pin is its gate), its cascode gate NCAS, and the cascode and mirror biases from PB |
 | ln_trimdac | cells/ln_trimdac.spice | cascoded 1:16 mirror, three MSBs as unit-source segments, four LSBs from a MOS ladder, bit and sign steering |
 | ln_amp | cells/ln_amp.spice | the analog top |
+
+## Layout
+
+| Block | Script | Drawn (um) | Area (um2) | Configuration and its row |
+|---|---|---|---|---|
+| ln_core | layout/ln_core.tcl | 143.9 x 197.3 | 28391 | signoff/ledger_null_core.toml, phase_margin |
+| ln_trimdac | layout/ln_trimdac.tcl | 200 x 198 | 39600 | signoff/ledger_null_trimdac.toml, trim_step |
+| ln_stage1 | layout/ln_stage1.tcl | 240 x 160 | 38400 | signoff/ledger_null_stage1.toml, phase_margin |
+| ln_bias | layout/ln_bias.tcl | 200 x 93.4 | 18680 | signoff/ledger_null_bias.toml, startup |
+| ln_output | layout/ln_output.tcl | 240 x 73 | 17520 | signoff/ledger_null_output.toml, phase_margin |
+| ln_clkgen | layout/ln_clkgen.tcl | 160 x 98 | 15680 | signoff/ledger_null_clkgen.toml, function |
+
+The six blocks take 0.158 mm2; with the channels, the ripple-reduction
+slot and the routed logic the macro is estimated at 0.31 mm2. The
+scripts share a few drawing procedures (layout/procs.tcl). Matching as
+drawn:
+
+- ln_core: the input pair interdigitated in common centroid with dummies,
+  the chopper switches mirrored about the core's axis, the resistor array a
+  common-centroid row of identical res_high_po units with dummies.
+- ln_stage1: sinks (ABBAABBAAB, dummies at the ends), top sources and both
+  cascode pairs in common centroid with dummies; the demodulator and top
+  switches mirrored about the block's axis, with the four clock lines in
+  one bundle crossing both halves alike.
+- ln_output: each translinear loop in one row of equal fingers, the
+  reference diodes among the output device's fingers; the Miller caps on
+  cap_mim_m3_1 with the bottom plate on OUT.
+- ln_trimdac: the diode and every segment source in one common-centroid
+  array of W = 4 um, L = 10 um units with dummies around it; the ladder in
+  one row with dummies; A and C routed alike and trading tracks halfway.
+- ln_bias: the 16 reference units (the DAC's own mirror unit) and the PB
+  mirror's units in a common-centroid array with dummy rows.
+- ln_clkgen: the PH1 and PH2 paths, and PD1 and PD2 with their
+  complements, mirrored about the block's axis with equal loads.
+
+The 1:16 ratio between the reference stack in ln_bias and the DAC's mirror
+unit crosses two blocks, so it is budgeted from the kit's mismatch rather
+than drawn in one array: each unit is 80 um2 (0.3 % sigma), the ratio's
+sigma is 0.31 %, inside the 4 % reference tolerance of the trim-step
+budget, and the step rows hold it under mismatch.
 
 ## Ports of ln_amp
 
