@@ -3,8 +3,11 @@
 
 * TAIL
 * One long device, because with 152 mV in at ss_cold only about 0.3 V is
-* left above TAIL and a cascoded tail would drop out.
-XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=160 L=4 nf=16 AD=23.2 AS=26.1 PD=165 PS=185 ; 40 uA, 32x the PB diode, for the noise floor
+* left above TAIL and a cascoded tail would drop out. The kit's model gives
+* its 10 um fingers about 10 % less current a um than the PB diode's 5 um:
+* with 16 fingers it carried 36 uA drawn, and the 2 uA more in each cascode
+* branch squeezed the top stack, so it has 18.
+XMT TAIL PB VDD VDD sky130_fd_pr__pfet_01v8 W=180 L=4 nf=18 AD=26.1 AS=29.0 PD=185 PS=206 ; 40 uA from the 1.25 uA PB diode, for the noise floor
 
 * SINKS
 * Inside the demodulator, so their mismatch is chopped.

@@ -22,7 +22,7 @@ set source_fingers 4
 set pcas_w 10.0         ;# XMC3, XMC4: eight units each in each of two rows
 set pcas_units 8
 set tail_w 10.0         ;# XMT: eight fingers in each of two rows
-set tail_fingers 8
+set tail_fingers 9
 
 # UNITS
 # Gate contacts on top. Tap is the offset of a gate contact's centre.
