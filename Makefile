@@ -1,7 +1,7 @@
 CONFIG := signoff/ledger_null.toml
 SIM := signoff sim $(CONFIG)
 
-.PHONY: all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png floorplan-png logic-bench flow held-skewed
+.PHONY: merged all test amp model model-yield signoff blocks crossings duty demod-timing balance-record macro macro-netlist clean layout layout-png floorplan-png logic-bench flow held-skewed
 
 all: test
 
@@ -10,11 +10,11 @@ test:
 	python3 -m pytest -q tests
 
 # The whole amplifier, clocked, at typical
-amp: layout
+amp: merged
 	$(SIM) func --corner tt
 
 # The model's agreement with the transistors, one corner after another
-model: layout
+model: merged
 	for corner in tt ss_cold ff_hot; do $(SIM) model --corner $$corner; done
 
 # Production trim of 1000 model parts drawn from a sign-off run's spreads
@@ -24,16 +24,16 @@ model-yield:
 	python3 scripts/model_yield.py $(VALUES)
 
 # Every row at every corner, as CI runs it
-signoff: layout
+signoff: merged
 	signoff run $(CONFIG)
 
 # Block benches that no row judges
-blocks: layout
+blocks: merged
 	for corner in tt ss_cold ff_hot; do $(SIM) clkgen --corner $$corner; done
 	for corner in tt ss_cold ff_hot; do $(SIM) trimdac --corner $$corner; done
 
 # Shortest benches at the crossings of the ranges, outside CI
-crossings: layout
+crossings: merged
 	tclsh scripts/crossings.tcl
 
 clean:
@@ -48,6 +48,16 @@ BLOCKS := ln_core ln_clkgen ln_stage1 ln_output ln_bias ln_trimdac
 LAYOUTS := $(foreach block,$(BLOCKS),$(if $(wildcard layout/$(block).tcl),build/gds/$(block).gds))
 
 layout: $(LAYOUTS)
+
+# Magic's extraction of each drawn block, matched by its own configuration,
+# with parallel fingers merged for simulation
+MERGED := $(patsubst build/gds/%.gds,build/merged/%.spice,$(LAYOUTS))
+
+merged: $(MERGED)
+
+build/merged/%.spice: build/gds/%.gds scripts/merge_fingers.py cells/%.spice
+	signoff extract signoff/ledger_null_$(patsubst ln_%,%,$*).toml $* > build/gds/$*.extract.log 2>&1 || (cat build/gds/$*.extract.log; exit 1)
+	python3 scripts/merge_fingers.py build/extracted/$*.spice $@
 
 build/gds/%.gds: layout/%.tcl layout/procs.tcl
 	mkdir -p build/gds
@@ -65,19 +75,19 @@ floorplan-png: layout
 	$(PYTHON_EXE) scripts/floorplan_png.py build/gds doc/floorplan.png
 
 # Code-0 offset with the CLK high time moved by 10 ns and by 1 % of a period
-duty: layout
+duty: merged
 	for skew in -156 -10 0 10 156; do python3 scripts/clock_duty.py $$skew; done
 
 # The trim and its held code at the skewed process corners, six seeds each
-held-skewed: layout
+held-skewed: merged
 	for corner in sf fs; do signoff sim scripts/skewed.toml trim --corner $$corner --samples 6 -j 3 --out build/skewed/$$corner; done
 
 # Code-0 offset with the demodulator moved about 10 ns either way against the input chopper
-demod-timing: layout
+demod-timing: merged
 	for corner in tt ss_cold ff_hot; do $(SIM) demod_timing --corner $$corner; done
 
 # Untrimmed offset over six seeds at typical with Rb in place and with Rb bypassed
-balance-record: layout
+balance-record: merged
 	$(SIM) balance --corner tt --samples 6 -j 2 --out build/balance
 
 # Trim control logic around the amplifier model in Icarus, in signoff's run
@@ -104,5 +114,5 @@ macro-netlist: flow
 	python3 scripts/macro_netlist.py build/flow/6_final.v cells/ledger_null.spice
 
 # The macro at typical: a code loaded through TRIM and TRIM_LOAD moves OUT
-macro: layout
+macro: merged
 	$(SIM) macro --corner tt --out build/macro

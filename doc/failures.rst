@@ -321,3 +321,20 @@ in the schematic, while the layout matches the schematic in LVS. Every row
 now simulates the drawn units. In ln_stage1, 5 um fingers for the sinks
 gave an exact common centroid but cost 2.6 degrees of margin against the
 10 um sink unit of ln_bias, so the sinks keep 10 um fingers.
+
+Held offset at ff with every block extracted
+--------------------------------------------
+
+The first sign-off run with all six blocks extracted missed offset_held at
+ff_hot on every seed (51 to 85 uV against 40), with the worst at 1.62 V and
+100 C, and the open-loop gain there fell to 69 dB. Held-phase operating
+points without mismatch, with one block extracted at a time, put it on
+ln_bias: at ff and 100 C the offset moved from -0.4 to +67.6 uV. The drawn
+PB mirror (units of W = 2 um) gives 10 % less current than the schematic's
+four-finger device, which had made up for the tail's 10 um fingers against
+the 5 um PB diode. Drawn, the tail carried 36 uA while the sinks kept
+25 uA, so each cascode branch carried 6.7 uA instead of 4.7; the top
+sources' output conductance tripled and the PMOS cascodes lost their
+margin when hot. The tail now has 18 fingers of 10 um: extracted, the
+held-phase drift from 27 to 100 C without mismatch is -8 to -10 uV at ff,
+under 3 uV at tt, ss and sf, and -17 to -33 uV at fs (doc/records.rst).

@@ -149,6 +149,47 @@ current follows the process more than this. The loop keeps 76 to 78
 degrees of margin at ss_cold and the swing row is met there, so the
 reference was left as it is (doc/design_review.rst).
 
+Held code at the skewed process corners
+---------------------------------------
+
+The sign-off corners hold the trimmed code at the tt, ss and ff processes
+only. `make held-skewed` (scripts/skewed.toml) runs the trim bench, with
+its test offset, at the sf and fs processes, 1.8 V and 27 C, six seeds
+each, every block extracted:
+
+SKEWED_TABLE
+
+Held-phase operating points without mismatch show where the held offset
+drifts (scripts/held_phase_offset.py on the six extracted netlists that
+`signoff extract` writes, 15 and 30 mV in, mean of the two held phases):
+
+======= ======== ========= ========= ========= =========================
+process VDD (V)  0 C (uV)  27 C (uV) 100 C (uV) drift, 27 to 100 C (uV)
+======= ======== ========= ========= ========= =========================
+tt      1.8      +1.44     +0.88     -1.91     -2.8
+ss      1.8      +1.28     +0.74     -1.42     -2.2
+sf      1.8      +1.06     +0.52     -1.90     -2.4
+ff      1.62     +2.22     +1.69     -4.32     -6.0
+ff      1.8      +1.68     +1.13     -6.67     -7.8
+ff      1.98     +1.27     +0.66     -8.82     -9.5
+fs      1.62     +3.45     +3.17     -13.77    -16.9
+fs      1.8      +2.33     +2.01     -23.90    -25.9
+fs      1.98     +1.83     +1.35     -31.61    -33.0
+======= ======== ========= ========= ========= =========================
+
+The drift comes from ln_stage1's top stack. At fs and 100 C the lvt top
+sources' gate-source drop falls to about 0.30 V at 5 uA, and it must hold
+their own drain-source drop (0.20 V), the top switch and the PMOS cascodes
+XMC3 and XMC4, which are then left at their saturation voltage (0.09 V).
+Their output conductance rises from about 1 to 19 uS, and the few mV
+between GL and GP become unchopped current. Moving CP up or down only
+trades the cascodes' margin for the top sources' (tried on the schematic:
+the top sources left saturation at every corner, or fs moved further). The
+cure is a wider top stack, which needs the top sources and the output
+PMOS resized together so that GL stays on GP; until then the held-offset
+budget carries a line for it: 10 uV at ff, which the sign-off rows
+include, and 33 uV at fs, which they do not.
+
 Resistance balancing
 --------------------
 

@@ -172,12 +172,19 @@ limits in signoff/ledger_null.limits.toml and holds each figure to the
 specification. Only a run whose last line is SIGNOFF PASS is signed off; a
 run with a failing row listed in signoff/pending ends SIGNOFF OPEN.
 signoff/pending also lists what of the specification and the plan is not
-met outside signoff's rows, each with its reason, its best figure and
-three recorded attempts (doc/attempts): the trim DAC is segmented where the
-specification names a MOS-ladder DAC; the plan's open-loop gain (90 dB) and
-first-stage gain (80 dB) budgets, which the olgain bench prints as own
-stretch rows and which miss at the ends of the output range at ss_cold and
-ff_hot; and the dac bench's fallback to gmin stepping.
+met or not built outside signoff's rows, each with its reason and best
+figure, and three recorded attempts (doc/attempts) where the row asks for
+them: the trim DAC is segmented where the specification names a MOS-ladder
+DAC; the plan's open-loop gain (90 dB) and first-stage gain (80 dB)
+budgets, which the olgain bench prints as own stretch rows and which miss
+at the ends of the output range at ss_cold and ff_hot; the dac bench's CPU
+aim with the DAC extracted; and the ripple-reduction loop, not built yet.
+
+Each drawn block also has a configuration of kind analog
+(signoff/ledger_null_BLOCK.toml) with its own locked row, which runs drc,
+lvs and that row with the block extracted. The benches include only the
+top, so these configurations bring the other blocks as schematics through
+[spice] include, or list the drawn core beside the block.
 
 ## Running
 
@@ -192,28 +199,25 @@ On a fresh machine of this kind, from a clone:
 The tests run the model in Icarus Verilog, so iverilog and vvp must be on
 the PATH; CI installs Debian's package where they are missing.
 
-`bash .ci/run` is what CI runs: the tests, then `signoff run` on each
-configuration in signoff/, then the pending list. `make signoff` runs the
-sign-off alone, `make blocks` the block benches of the clock generator and
-the DAC, and `make crossings` the shortest benches at the supply and
-temperature crossings outside CI.
+`bash .ci/run` is what CI runs: the tests, the layout of every block, then
+`signoff run` on each configuration in signoff/, then the pending list.
+`make signoff` runs the sign-off of the whole amplifier alone, `make blocks`
+the block benches of the clock generator and the DAC, and `make crossings`
+the shortest benches at the supply and temperature crossings outside CI.
 
-The whole CI run (`time bash .ci/run` on a clean clone of c944367, 8 cores,
-empty HOME) took 1020 s and 110 CPU minutes of user time, against the
-150-minute aim for a 2-core machine (bc8dd88: 996 s, 101 minutes). In the
-bc8dd88 run the three longest benches were the dac bench (24 samples,
-51 CPU minutes, up to 167 s a sample, because every point of its code sweep
-falls back to gmin stepping), the trim (18 samples, 31 CPU minutes, up to
-116 s) and the gain bench (24 samples, 11 CPU minutes); in the c944367 run
-the dac bench took 43 and the gain bench 11 CPU minutes, and the olgain
-bench under 10 CPU seconds.
+CI_TIME_TEXT
 
-`make layout` draws the core into build/gds (CI runs it before sign-off),
-`make demod-timing` and `make crossings` make the records of doc/records.rst.
-`make balance-record` and `make macro` make the records of resistance
-balancing and of the macro's mixed-signal run, and
-`make model-yield VALUES="..."` trims 1000 model parts drawn from the spreads
-of the values.csv files given (by default the last sign-off run's).
+`make layout` draws every block into build/gds (CI runs it before sign-off,
+and every target that simulates depends on it), `make floorplan-png` and
+`make layout-png` make the pictures in doc/. `make held-skewed`,
+`make demod-timing` and `make crossings` make the records of
+doc/records.rst. `make balance-record` and `make macro` make the records of
+resistance balancing and of the macro's mixed-signal run, and
+`make model-yield VALUES="..."` trims 1000 model parts drawn from the
+spreads of the values.csv files given (by default those of the last
+`make signoff`, so on a fresh clone it needs that run first).
+scripts/datasheet_plots.py draws the datasheet's curves from a sign-off
+run's folder; it needs matplotlib, which CI does not install.
 
 ## Layout of the repository
 
