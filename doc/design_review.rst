@@ -457,7 +457,9 @@ the block it touches was drawn.
        integration; OUT is read at the end of each hold. At tt on the
        schematic, two samples took 18.9 and 18.6 CPU s against 103 to 112
        for the DC sweep, and every step agreed with the sweep's within
-       0.03 uV.
+       0.03 uV. With every block extracted a sample takes 37 to 44 CPU s
+       (fingers merged), over the 20 s aimed at, which stays in
+       signoff/pending.
      - benches/dac.sp; tests/test_post.py (staircase of known steps, gain
        of 20, ringing, short run); the README's CPU table.
 

@@ -272,13 +272,25 @@ Extracted blocks double the clocked benches' CPU time
 
 Magic extracts one device a finger and keeps the dummies, so the amplifier
 grew from about 300 device instances in the schematics to about 760, with
-about 1400 wiring capacitors. A
-trim sample at tt went from 123 CPU s (core and output stage extracted) to
-220 to 257 s with five blocks, and func from 12 to 26 s. Most timepoints
-fall on the clock edges (about 190 steps under 10 ns at each edge), so the
-trim fixture runs at trtol=20: a 2-period plateau moved by 0.04 uV
-input-referred, the untrimmed intercepts of two seeds by at most 0.016 uV,
-and a sample took 144 to 152 s.
+about 1400 wiring capacitors. A trim sample at tt went from 123 CPU s (core
+and output stage extracted) to 220 to 257 s with five blocks, and the first
+sign-off run with all six took 87 CPU minutes for the trim, 60 for the dac
+bench and 41 for the gain bench, about 250 minutes in all against the 150
+that a 2-core machine allows. Two changes brought it back:
+
+- The trim fixture runs at trtol=20. Most timepoints fall on the clock
+  edges (about 190 steps under 10 ns at each edge); a 2-period plateau
+  moved by 0.04 uV input-referred against the default of 7, and the
+  untrimmed intercepts of two seeds by at most 0.016 uV.
+- Every row simulates Magic's extraction with its parallel fingers merged
+  into one device of m = mult = N and its shorted dummies left out
+  (scripts/merge_fingers.py), which keeps every wiring capacitor and takes
+  about 300 devices. The loop bench gave the same margins to 0.001 degree
+  at ff_hot, a trim sample took 109 CPU s at tt and a dac sample 37 to
+  44 s. The kit scales a device's mismatch by sqrt(W L mult), so one draw
+  of a merged device has the spread of its fingers summed; the draws fall
+  in another order, so a seed is another sample than with the fingers
+  apart.
 
 Wider PMOS loop reference undone
 --------------------------------

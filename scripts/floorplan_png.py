@@ -3,7 +3,8 @@ import sys
 import tempfile
 
 import klayout.db as db
-import klayout.lay as lay
+
+from layout_png import render
 
 # Lower-left corner of each block in the macro, from doc/floorplan.rst
 ORIGINS = {
@@ -48,17 +49,7 @@ def main():
     with tempfile.TemporaryDirectory() as work:
         merged = os.path.join(work, "ln_floorplan.gds")
         macro.write(merged)
-        view = lay.LayoutView()
-        view.load_layout(merged, 0)
-        layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
-        if os.path.isfile(layers):
-            view.load_layer_props(layers)
-        view.max_hier()
-        view.set_config("background-color", "#ffffff")
-        view.set_config("grid-visible", "false")
-        view.set_config("text-visible", "false")
-        view.zoom_fit()
-        view.save_image(png, 900, 780)
+        render(merged, png, 900, 780, text=False)
 
 
 if __name__ == "__main__":

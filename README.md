@@ -180,6 +180,14 @@ budgets, which the olgain bench prints as own stretch rows and which miss
 at the ends of the output range at ss_cold and ff_hot; the dac bench's CPU
 aim with the DAC extracted; and the ripple-reduction loop, not built yet.
 
+Every row of signoff/ledger_null.toml simulates all six blocks from
+Magic's extraction, each first matched against its schematic by its own
+configuration (`make merged`), with parallel fingers merged into one
+device of m = mult = N and shorted dummies left out
+(scripts/merge_fingers.py). The merged netlists keep every wiring
+capacitor and less than half the devices, which keeps CI within its CPU
+budget; the loop bench gives the same margins from both.
+
 Each drawn block also has a configuration of kind analog
 (signoff/ledger_null_BLOCK.toml) with its own locked row, which runs drc,
 lvs and that row with the block extracted. The benches include only the
