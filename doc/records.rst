@@ -157,7 +157,33 @@ only. `make held-skewed` (scripts/skewed.toml) runs the trim bench, with
 its test offset, at the sf and fs processes, 1.8 V and 27 C, six seeds
 each, every block extracted:
 
-SKEWED_TABLE
+One run, on commit 7664b08 (every block extracted with its fingers merged,
+as every sign-off row simulates it):
+
+======= ====== ============= =========== ========= ========= =============
+process seed   untrimmed     trimmed     held      ripple    worst held at
+                (uV)          (uV)        (uV)      (mV)
+======= ====== ============= =========== ========= ========= =============
+sf      1      0.236         0.128       9.614     21.2      1.98 V, 100 C
+sf      2      1.016         1.125       3.316     22.1      1.62 V, 100 C
+sf      3      6.661         0.686       9.619     10.3      1.98 V, 100 C
+sf      4      2.893         0.823       3.447     2.2       1.62 V, 100 C
+sf      5      8.213         0.376       6.526     21.7      1.98 V, 100 C
+sf      6      4.986         0.931       3.962     5.7       1.62 V, 100 C
+fs      1      2.241         0.318       39.637    21.3      1.98 V, 100 C
+fs      2      0.895         0.842       43.897    22.0      1.98 V, 100 C
+fs      3      4.279         0.872       25.072    10.1      1.98 V, 100 C
+fs      4      4.484         0.919       30.894    2.0       1.98 V, 100 C
+fs      5      5.899         0.016       14.804    21.4      1.62 V, 100 C
+fs      6      3.016         0.911       24.622    5.8       1.98 V, 100 C
+======= ====== ============= =========== ========= ========= =============
+
+The trimmed offset stays below 1.2 uV at both processes. The held code
+stays below 10 uV at sf, but at fs it reaches 14.8 to 43.9 uV, over the
+specification's 40 uV on one seed of six; the locked rows judge the tt, ss
+and ff processes only, where the same run's worst is 16.6 uV. The fs
+figure stands in signoff/pending with three recorded attempts
+(doc/attempts/held_skewed-*.rst). A trim sample took 94 to 118 CPU s.
 
 Held-phase operating points without mismatch show where the held offset
 drifts (scripts/held_phase_offset.py on the six extracted netlists that
@@ -186,9 +212,10 @@ between GL and GP become unchopped current. Moving CP up or down only
 trades the cascodes' margin for the top sources' (tried on the schematic:
 the top sources left saturation at every corner, or fs moved further). The
 cure is a wider top stack, which needs the top sources and the output
-PMOS resized together so that GL stays on GP; until then the held-offset
+PMOS resized together so that GL stays on GP. Until then the held-offset
 budget carries a line for it: 10 uV at ff, which the sign-off rows
-include, and 33 uV at fs, which they do not.
+include, and 33 uV at fs, which they do not and which, with the mismatch
+terms, leaves no margin there.
 
 Resistance balancing
 --------------------

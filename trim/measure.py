@@ -20,10 +20,10 @@ CYCLE_LIMIT = 1e-3  # V rms of OUT(t) - OUT(t - Tclk) in a plateau window
 # On silicon every plateau carries the amplifier's own noise: a mean over N
 # periods of a white floor e has e sqrt(fclk / 2N) rms input-referred, and
 # the intercept 2 V15 - V30 sqrt(5) times that. At the floor of the noise
-# bench, 256 periods (4 ms) a plateau keep the intercept at 0.9 uV rms,
+# bench, 256 periods (4 ms) a plateau keep the intercept at 0.56 uV rms,
 # inside its 3 uV (3 sigma) line of the trimmed-offset budget; 2 periods
-# would give 10 uV rms.
-NOISE_FLOOR = 36e-9  # V/rtHz, noise bench, ff_hot, schematic
+# would give 6.3 uV rms.
+NOISE_FLOOR = 22.4e-9  # V/rtHz, noise bench, ff_hot, every block extracted
 TESTER_PERIODS = 256
 
 
