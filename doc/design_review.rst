@@ -436,16 +436,20 @@ the block it touches was drawn.
        the core extracted, trims at sf and fs held up to about twice the
        worst of the three.
      - degrades offset_held on skewed silicon
-     - Recorded with `make held-skewed` (doc/records.rst). The drift comes
-       from ln_stage1: at fs and 100 C the lvt top sources' gate-source
-       drop falls to 0.30 V, which must hold their own 0.20 V, the switch
-       and the PMOS cascodes, so XMC3 and XMC4 are left at their saturation
-       voltage (1 uS of output conductance becomes 19 uS) and the few mV
-       between GL and GP turn into unchopped current, +35 uV without
-       mismatch from 27 to 100 C. Moving CP either way only trades the
-       cascodes' margin for the top sources'; the fix is a wider top stack,
-       which needs the top sources and the output PMOS resized together,
-       and is budgeted until then.
+     - Recorded with `make held-skewed` (doc/records.rst), six seeds each,
+       every block extracted: at sf the held code stays below 9.7 uV, at
+       fs it reaches 14.8 to 43.9 uV. The drift comes from ln_stage1: at fs
+       and 100 C the lvt top sources' gate-source drop falls to about
+       0.30 V, which must hold their own 0.20 V, the switch and the PMOS
+       cascodes, so XMC3 and XMC4 are left at their saturation voltage
+       (1 uS of output conductance becomes 19 uS) and the few mV between
+       GL and GP turn into unchopped current, -26 uV without mismatch from
+       27 to 100 C at 1.8 V. Three attempts on the cascode gate and the
+       output PMOS (doc/attempts/held_skewed-*.rst) only traded one
+       device's margin for another's; the fix is a wider top stack, which
+       needs the top sources and the output PMOS resized together. Until
+       then it is budgeted (10 uV at ff, inside the locked rows, and 33 uV
+       at fs) and the fs figure stands in signoff/pending.
      - make held-skewed, doc/records.rst.
    * - 41
      - Every point of the dac bench's code sweep fell back to gmin stepping,

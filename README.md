@@ -102,55 +102,85 @@ budget, and the step rows hold it under mismatch.
 
 ## Results
 
-Figures from `signoff run` in `.ci/run` on a clean clone of commit c944367
-(the same as the earlier clean-clone run of bc8dd88), which ended SIGNOFF
-PASS for both configurations, with ln_core extracted
-from its layout and the other analog blocks as schematics. signoff's table
-labels every analog row "on the schematic"; the run's netlists folder shows
-ln_core.spice extracted by Magic. Worst is over tt, ss_cold and ff_hot and
-the mismatch seeds that the row asks for. The datasheet (doc/datasheet.rst)
-has the same table with the curves.
+Figures from `signoff run` in `.ci/run` on a clean clone of commit 7664b08,
+which ended SIGNOFF PASS for all seven configurations. Every row of the
+whole amplifier simulates all six blocks extracted from their layouts: the
+run's netlists folder (build/signoff/ledger_null/netlists) holds the six
+blocks as the merged Magic extractions of build/merged and no schematic.
+signoff's table calls them "configured" netlists. Worst is over tt,
+ss_cold and ff_hot and the mismatch seeds that the row asks for. The
+datasheet (doc/datasheet.rst) has the same table with the curves.
 
 | Row | Limit | Worst | Where | From |
 |---|---|---|---|---|
-| function_tt | at most 1 % | 0.053 % | tt | transistors, core extracted |
-| function | at most 1 % | 0.093 % | ff_hot | transistors, core extracted |
-| startup | at most 200 us | 19.5 us | every corner | transistors, core extracted |
-| phase_margin | at least 55 deg | 72.9 deg | ff_hot | transistors, core extracted |
-| offset_trimmed | at most 10 uV | 2.02 uV | ss_cold, seed 2 | transistors, core extracted |
-| offset_held | at most 40 uV | 13.5 uV | ff_hot, seed 3 | transistors, core extracted |
-| offset_held_stretch | at most 20 uV | 13.5 uV | ff_hot, seed 3 | stretch, met |
-| offset_untrimmed | reported | 0.13 to 7.36 uV | 18 samples | transistors, core extracted |
-| trim_step | 1.6 to 3 uV | 1.96 to 2.59 uV | ff_hot, ss_cold | transistors, core extracted |
-| trim_range | at least 200 uV | 248 uV | ff_hot, seed 4 | transistors, core extracted |
-| trim_monotonic | at least 0 uV | 1.17 uV | ff_hot, seed 6 | transistors, core extracted |
-| gain_error | at most 0.5 % | 0.208 % | ff_hot, seed 6 | transistors, core extracted |
-| swing | at most 1 % | 0.116 % | ss_cold | transistors, core extracted |
-| supply_current | at most 280 uA | 98.0 uA | tt | transistors, core extracted |
-| noise | at most 30 nV/rtHz | 23.9 nV/rtHz | ff_hot | stretch, an estimate from .noise |
-| model_agreement | at most 4 uV | 0.061 uV | ss_cold | model against transistors, core extracted |
+| function_tt | at most 1 % | 0.052 % | tt | transistors, all six blocks extracted |
+| function | at most 1 % | 0.094 % | ff_hot | transistors, all six blocks extracted |
+| startup | at most 200 us | 19.5 us | every corner | transistors, all six blocks extracted |
+| phase_margin | at least 55 deg | 70.5 deg | ff_hot | transistors, all six blocks extracted |
+| offset_trimmed | at most 10 uV | 1.86 uV | ff_hot, seed 6 | transistors, all six blocks extracted |
+| offset_held | at most 40 uV | 16.6 uV | ff_hot, seed 1 | transistors, all six blocks extracted |
+| offset_held_stretch | at most 20 uV | 16.6 uV | ff_hot, seed 1 | stretch, met |
+| offset_untrimmed | reported | 0.03 to 7.99 uV | 18 samples | transistors, all six blocks extracted |
+| trim_step | 1.6 to 3 uV | 1.95 to 2.63 uV | ff_hot, ss_cold | transistors, all six blocks extracted |
+| trim_range | at least 200 uV | 247 uV | ff_hot, seed 5 | transistors, all six blocks extracted |
+| trim_monotonic | at least 0 uV | 0.93 uV | ff_hot, seed 3 | transistors, all six blocks extracted |
+| gain_error | at most 0.5 % | 0.154 % | ff_hot, seed 3 | transistors, all six blocks extracted |
+| swing | at most 1 % | 0.105 % | ss_cold | transistors, all six blocks extracted |
+| supply_current | at most 280 uA | 107.0 uA | tt | transistors, all six blocks extracted |
+| noise | at most 30 nV/rtHz | 22.4 nV/rtHz | ff_hot | stretch, an estimate from .noise |
+| model_agreement | at most 4 uV | 0.123 uV | ss_cold | model against transistors, all six blocks extracted |
 | logic_bench | 0 failures | 0 |  | RTL and model in Icarus |
 | logic_reset | 0 unknown outputs | 0 |  | RTL in Icarus |
 | flow_setup | at least 0 ns | 4.50 ns | slow library | routed logic, OpenSTA |
 | flow_hold | at least 0 ns | 0.112 ns | fast library | routed logic, OpenSTA |
 | flow_routed | 0 violations | 0 |  | routed logic |
-| step_ringing (own) | at most 1 mV | 0.000003 mV | ss_cold | transistors, core extracted |
-| startup_late (own) | at most 200 us | 50.8 us | tt | transistors, core extracted |
-| trim_least_step (own) | at least 0.25 | 0.504 | ss_cold, seed 6 | transistors, core extracted |
-| open_loop_gain (own) | at least 90 dB | 82.61 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
-| stage1_gain (own) | at least 80 dB | 66.86 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
+| step_ringing (own) | at most 1 mV | 0.000001 mV | tt | transistors, all six blocks extracted |
+| startup_late (own) | at most 200 us | 50.8 us | tt | transistors, all six blocks extracted |
+| trim_least_step (own) | at least 0.25 | 0.427 | ss_cold, seed 3 | transistors, all six blocks extracted |
+| chopper_ripple (own) | reported | 2.0 to 22.1 mV at OUT | 18 samples | transistors, all six blocks extracted |
+| open_loop_gain (own) | at least 90 dB | 83.78 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
+| stage1_gain (own) | at least 80 dB | 68.58 dB | ff_hot, OUT 0.1 V | stretch, missed; the plan's budget |
 
-The core's own configuration, signoff/ledger_null_core.toml, passed drc,
-lvs and phase_margin (72.9 to 77.2 degrees) in the same run. All four
-planted faults were caught: two in circuits (function_tt, model_agreement),
-one in the logic (logic_bench) and one in the layout (lvs).
+Each block's own configuration passed drc, lvs and its locked row in the
+same run, with that block extracted by Magic (fingers apart) and the
+blocks that its deck needs beside it:
+
+| Configuration | Row | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| ledger_null_core | phase_margin | 71.9 deg | 73.6 deg | 68.7 deg |
+| ledger_null_stage1 | phase_margin | 70.8 deg | 72.5 deg | 67.8 deg |
+| ledger_null_output | phase_margin | 72.0 deg | 73.3 deg | 69.0 deg |
+| ledger_null_clkgen | function | 0.065 % | 0.050 % | 0.142 % |
+| ledger_null_bias | startup | 19.5 us | 19.5 us | 19.5 us |
+| ledger_null_trimdac | trim_step (each sign) | 2.32, 2.20 uV | 2.58, 2.46 uV | 2.08, 1.96 uV |
+
+All four planted faults were caught: two in circuits (function_tt,
+model_agreement), one in the logic (logic_bench) and one in the layout
+(lvs of the core). The two circuit faults change the drawn layout alike,
+so that it still matches the patched schematic.
 
 The trim puts +150 uV (odd seeds) or -150 uV (even seeds) in series with
 INP, so that every sample trims a code near plus or minus 68; the untrimmed
 figure is the amplifier's own, without it. In ngspice a plateau averages 2
 clock periods, because devices are silent in transient. A tester must
 average 256 periods (4 ms) a plateau, which keeps the intercept's noise at
-0.9 uV rms at the floor of 36 nV/rtHz.
+0.56 uV rms at the floor of 22.4 nV/rtHz that the noise row gives at
+ff_hot.
+
+## Chopper ripple at OUT
+
+Chopping leaves the first stage's offset as a square wave at OUT at the
+clock frequency. The nominal circuit has none, but under mismatch the
+chopper_ripple row measures 2.0 to 22.1 mV peak to peak at OUT over the 18
+samples of the run above (0.2 to 2.2 mV input-referred), about the same at
+every corner, with edge transients of about 2 mV that settle within
+0.5 us. An ADC that samples OUT at an arbitrary time sees up to half of
+that as error, a hundred times the trimmed offset. Until the
+ripple-reduction loop lands, the ADC must average OUT over whole chopper
+periods (a multiple of 15.625 us, aligned to CLK or long enough that the
+part period left over is small), as the trim itself does. The model
+carries the ripple (RIPPLE from one mismatch sample in the model bench,
+and a spread drawn from the row in the model yield).
 
 ## Model and logic
 
@@ -213,7 +243,15 @@ the PATH; CI installs Debian's package where they are missing.
 the block benches of the clock generator and the DAC, and `make crossings`
 the shortest benches at the supply and temperature crossings outside CI.
 
-CI_TIME_TEXT
+The whole CI run (`/usr/bin/time -v bash .ci/run` on a clean clone of
+7664b08, 8 cores, empty HOME) took 1071 s and 81 CPU minutes of user time,
+against the 150-minute budget for a 2-core machine. Its three longest
+benches were the trim (18 samples, 30.0 CPU minutes, 90 to 111 s a
+sample), the dac bench (24 samples, 20.0 minutes) and the gain bench
+(24 samples, 11.7 minutes), from the CPU table that CI prints. Before the
+blocks were drawn, the dac bench alone took 43 to 51 CPU minutes, because
+every point of its DC code sweep fell back to gmin stepping; it now steps
+every code in one transient.
 
 `make layout` draws every block into build/gds (CI runs it before sign-off,
 and every target that simulates depends on it), `make floorplan-png` and
