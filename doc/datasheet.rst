@@ -64,19 +64,18 @@ The production trim (trim/ln_trim.py) applies 15 mV and 30 mV through
 50 Ohm at code 0 and takes the offset as the intercept, measures the step at
 a second code, sets the nearest code and verifies it and its neighbour. A
 tester must average 256 clock periods (4 ms) a plateau, which keeps the
-intercept's noise at 0.9 uV rms at the measured floor.
+intercept's noise at 0.56 uV rms at the measured floor (22.4 nV/rtHz).
 
 Results
 -------
 
 The figures below are from `signoff run` in `.ci/run` on a clean clone of
-commit c944367, which ended SIGNOFF PASS for both configurations; every
-figure equals that of the earlier clean-clone run of bc8dd88. ln_core is
-simulated extracted from its layout (signoff's table calls every analog row
-"on the schematic"; the run's netlists folder holds ln_core extracted by
-Magic), the other analog blocks as schematics with estimated wire loads.
-Worst is over tt, ss_cold and ff_hot and the mismatch seeds each row asks
-for. Rows marked "own" are the project's rows beside the specification's.
+commit 7664b08, which ended SIGNOFF PASS for all seven configurations.
+Every row simulates all six blocks extracted from their layouts (Magic's
+extraction with parallel fingers merged, which signoff calls "configured"
+netlists). Worst is over tt, ss_cold and ff_hot and the mismatch seeds
+each row asks for. Rows marked "own" are the project's rows beside the
+specification's.
 
 .. list-table::
    :header-rows: 1
@@ -89,93 +88,93 @@ for. Rows marked "own" are the project's rows beside the specification's.
      - From
    * - function_tt
      - at most 1 %
-     - 0.053 %
+     - 0.052 %
      - tt
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - function
      - at most 1 %
-     - 0.093 %
+     - 0.094 %
      - ff_hot
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - startup
      - at most 200 us
      - 19.5 us
      - every corner
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - phase_margin
      - at least 55 deg
-     - 72.9 deg
+     - 70.5 deg
      - ff_hot
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - offset_trimmed
      - at most 10 uV
-     - 2.02 uV
-     - ss_cold, seed 2
-     - transistors, core extracted
+     - 1.86 uV
+     - ff_hot, seed 6
+     - transistors, all six blocks extracted
    * - offset_held
      - at most 40 uV
-     - 13.5 uV
-     - ff_hot, seed 3
-     - transistors, core extracted
+     - 16.6 uV
+     - ff_hot, seed 1
+     - transistors, all six blocks extracted
    * - offset_held_stretch
      - at most 20 uV
-     - 13.5 uV
-     - ff_hot, seed 3
+     - 16.6 uV
+     - ff_hot, seed 1
      - stretch, met
    * - offset_untrimmed
      - reported
-     - 0.13 to 7.36 uV
+     - 0.03 to 7.99 uV
      - 18 samples
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - trim_step
      - 1.6 to 3 uV
-     - 1.96 to 2.59 uV
+     - 1.95 to 2.63 uV
      - ff_hot, ss_cold
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - trim_range
      - at least 200 uV
-     - 248 uV
-     - ff_hot, seed 4
-     - transistors, core extracted
+     - 247 uV
+     - ff_hot, seed 5
+     - transistors, all six blocks extracted
    * - trim_monotonic
      - at least 0 uV
-     - 1.17 uV
-     - ff_hot, seed 6
-     - transistors, core extracted
+     - 0.93 uV
+     - ff_hot, seed 3
+     - transistors, all six blocks extracted
    * - gain_error
      - at most 0.5 %
-     - 0.208 %
-     - ff_hot, seed 6
-     - transistors, core extracted
+     - 0.154 %
+     - ff_hot, seed 3
+     - transistors, all six blocks extracted
    * - swing
      - at most 1 %
-     - 0.116 %
+     - 0.105 %
      - ss_cold
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - supply_current
      - at most 280 uA
-     - 98.0 uA
+     - 107.0 uA
      - tt
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - noise
      - at most 30 nV/rtHz
-     - 23.9 nV/rtHz
+     - 22.4 nV/rtHz
      - ff_hot
      - stretch, an estimate from .noise
    * - model_agreement
      - at most 4 uV
-     - 0.061 uV
+     - 0.123 uV
      - ss_cold
-     - model against transistors, core extracted
+     - model against transistors, all six blocks extracted
    * - logic_bench
      - 0 failures
      - 0
-     - 
+     -
      - RTL and model in Icarus
    * - logic_reset
      - 0 unknown outputs
      - 0
-     - 
+     -
      - RTL in Icarus
    * - flow_setup
      - at least 0 ns
@@ -190,47 +189,67 @@ for. Rows marked "own" are the project's rows beside the specification's.
    * - flow_routed
      - 0 violations
      - 0
-     - 
+     -
      - routed logic
    * - step_ringing (own)
      - at most 1 mV
-     - 0.000003 mV
-     - ss_cold
-     - transistors, core extracted
+     - 0.000001 mV
+     - tt
+     - transistors, all six blocks extracted
    * - startup_late (own)
      - at most 200 us
      - 50.8 us
      - tt
-     - transistors, core extracted
+     - transistors, all six blocks extracted
    * - trim_least_step (own)
      - at least 0.25
-     - 0.504
-     - ss_cold, seed 6
-     - transistors, core extracted
+     - 0.427
+     - ss_cold, seed 3
+     - transistors, all six blocks extracted
+   * - chopper_ripple (own)
+     - reported
+     - 2.0 to 22.1 mV at OUT
+     - 18 samples
+     - transistors, all six blocks extracted
    * - open_loop_gain (own)
      - at least 90 dB
-     - 82.61 dB
+     - 83.78 dB
      - ff_hot, OUT 0.1 V
      - stretch, missed; the plan's budget
    * - stage1_gain (own)
      - at least 80 dB
-     - 66.86 dB
+     - 68.58 dB
      - ff_hot, OUT 0.1 V
      - stretch, missed; the plan's budget
 
-The core's own configuration passed drc, lvs and phase_margin (72.9 to
-77.2 degrees) in the same run, and every planted fault was caught: the
+Each drawn block's own configuration passed drc, lvs and its locked row
+in the same run (phase margins of 67.8 to 73.6 degrees for the core, the
+first stage and the output stage, the function row of the clock generator
+at 0.050 to 0.142 %, start-up of the bias generator at 19.5 us, and trim
+steps of the DAC of 1.96 to 2.58 uV). Every planted fault was caught: the
 demodulator phase swap (function_tt), the swapped DAC ladder switch
 (model_agreement), the load on the second synchronised high (logic_bench)
-and the swapped chopper gates in the layout (lvs). The largest single DAC
-step of the run was 3.73 uV and the smallest 1.17 uV.
+and the swapped chopper gates in the layout (lvs). The smallest single DAC
+step of the run was 0.93 uV.
+
+Chopper ripple
+--------------
+
+Under mismatch the chopper leaves the first stage's offset as a square
+wave at OUT at the clock frequency. The chopper_ripple row measured 2.0 to
+22.1 mV peak to peak at OUT over the run's 18 samples (0.2 to 2.2 mV
+input-referred), nearly the same at every corner for a given seed. An ADC
+must average OUT over whole chopper periods, as the trim does, until the
+ripple-reduction loop lands; a sample taken at an arbitrary time carries
+up to half the ripple as error, a hundred times the trimmed offset.
 
 Curves
 ------
 
 Every plot is made by scripts/datasheet_plots.py from the files that the
 benches of the run named above wrote (`python3 scripts/datasheet_plots.py
-build/signoff/ledger_null doc build/balance`).
+build/signoff/ledger_null doc build/balance`), except the balance plot,
+which is from the record run of doc/records.rst with the core extracted.
 
 OUT against the input at each corner, from the gain bench (nominal), with
 the endpoint gain error:
@@ -252,9 +271,10 @@ from the trim bench (the limits of 10 and 40 uV dotted):
 
 .. image:: plot_offsets.png
 
-OUT from the fourth-last rising CLK edge to the end of the run at 75 mV in,
-tt, from the func bench. The transient at each clock edge peaks at 2 mV and
-is within 0.1 mV of the settled OUT after 260 ns:
+OUT less its two-period mean, 15 mV in, code 0, over two periods of the
+trim's first transient at tt, one curve a mismatch seed. The square wave is
+the chopped first-stage offset; the transient at each clock edge reaches
+about 4 mV and settles within 0.5 us:
 
 .. image:: plot_ripple.png
 
@@ -288,14 +308,17 @@ R_NEG                  R1 || R2 from the same operating point
 I_BIT0 to I_BIT6       ln_trimdac fed by ln_bias, one bit on at a time, A and C
                        held at their levels in ln_amp
 VOS0                   the tester's code-0 intercept of the whole amplifier
-RIPPLE                 OUT with CLK held high less OUT with CLK held low
+RIPPLE                 OUT with CLK held high less OUT with CLK held low,
+                       in one mismatch sample
 OUT_LOW, OUT_HIGH      OUT with the input overdriven both ways
 ====================== ==========================================================
 
 The model bench compares the model's intercept with the transistors' at
 codes -68, +40 and +100 (row model_agreement). On the nominal circuit the
-two held phases agree within 1e-11 V, so RIPPLE is zero; a ripple shows only
-under mismatch.
+two held phases agree within 1e-11 V, so the bench takes RIPPLE from one
+fixed mismatch sample (seed 2: 13.9 to 14.3 mV at the three corners in the
+run named above); the model
+yield draws each part's ripple from the spread of the chopper_ripple row.
 
 `make model-yield` trims 1000 model parts drawn from the spreads of a
 sign-off run with the tester's averaging and noise (doc/records.rst). The

@@ -67,10 +67,8 @@ def transfer(run, folder):
 def trim_code(run, folder):
     figure, axis = plt.subplots(figsize=SIZE)
     for corner in CORNERS:
-        data = post.read_columns(found(run, "dac", corner, "dac.txt"), 2)
-        gain_data = post.read_columns(found(run, "dac", corner, "dac_gain.txt"), 2)
-        gain = (gain_data[-1, 1] - gain_data[0, 1]) / (gain_data[-1, 0] - gain_data[0, 0])
-        codes, out = np.rint(data[:, 0]), data[:, 1]
+        data = post.read_columns(found(run, "dac", corner, "dac.txt"), 3)
+        codes, out, gain = post.dac_staircase(data[:, 0], data[:, 1], data[:, 2])
         offset = (out - out[codes == 0][0]) / gain
         axis.plot(codes, offset * 1e6, label=corner)
     axis.set_xlabel("trim code")

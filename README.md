@@ -173,7 +173,7 @@ Chopping leaves the first stage's offset as a square wave at OUT at the
 clock frequency. The nominal circuit has none, but under mismatch the
 chopper_ripple row measures 2.0 to 22.1 mV peak to peak at OUT over the 18
 samples of the run above (0.2 to 2.2 mV input-referred), about the same at
-every corner, with edge transients of about 2 mV that settle within
+every corner, with edge transients of up to about 4 mV that settle within
 0.5 us. An ADC that samples OUT at an arbitrary time sees up to half of
 that as error, a hundred times the trimmed offset. Until the
 ripple-reduction loop lands, the ADC must average OUT over whole chopper
