@@ -27,10 +27,11 @@ model-yield:
 signoff: merged
 	signoff run $(CONFIG)
 
-# Block benches that no row judges
+# Block benches that no row judges; the DAC's probes name inner devices of
+# its schematic, so that bench runs on the schematic
 blocks: merged
 	for corner in tt ss_cold ff_hot; do $(SIM) clkgen --corner $$corner; done
-	for corner in tt ss_cold ff_hot; do $(SIM) trimdac --corner $$corner; done
+	for corner in tt ss_cold ff_hot; do $(SIM) trimdac --corner $$corner --schematic; done
 
 # Shortest benches at the crossings of the ranges, outside CI
 crossings: merged

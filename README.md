@@ -240,7 +240,8 @@ the PATH; CI installs Debian's package where they are missing.
 `bash .ci/run` is what CI runs: the tests, the layout of every block, then
 `signoff run` on each configuration in signoff/, then the pending list.
 `make signoff` runs the sign-off of the whole amplifier alone, `make blocks`
-the block benches of the clock generator and the DAC, and `make crossings`
+the block benches of the clock generator (extracted) and the DAC (on its
+schematic, because its probes name inner devices), and `make crossings`
 the shortest benches at the supply and temperature crossings outside CI.
 
 The whole CI run (`/usr/bin/time -v bash .ci/run` on a clean clone of
