@@ -99,6 +99,28 @@ block stopped working and no row's limit was missed at these crossings. The
 same run repeated the supply and temperature crossings at the three corners
 with func from 0.045 to 0.094 % and margins from 72.9 to 77.4 degrees.
 
+Clock generator after extraction
+--------------------------------
+
+`make blocks` runs the clock generator's block bench (benches/unit/clkgen.sp)
+with every block extracted. One run on a fresh clone of commit 9a6d729,
+against the plan's 15 to 80 ns of dead time and 0 to 10 ns of PD overlap
+with both PD edges inside the dead time:
+
+======== ================ ============== ================= ===========
+corner   dead time (ns)   overlap (ns)   PD edges inside   IDD (uA)
+                                         dead time (ns)
+======== ================ ============== ================= ===========
+tt       35.8, 35.8       4.5, 4.5       15.8, 15.5        0.20
+ss_cold  53.4, 53.5       7.2, 7.2       23.4, 22.8        0.17
+ff_hot   27.1, 27.1       3.1, 3.1       12.0, 12.0        0.37
+======== ================ ============== ================= ===========
+
+Each pair is the falling and the rising CLK edge. Extracted, the dead time
+is 30 to 40 % longer than the schematic's (26.7, 38.0 and 20.6 ns), from
+the wiring on the minimum-size delay and latch nodes; ss_cold's overlap
+keeps the least margin.
+
 IREF pin and the DAC cascode
 ----------------------------
 
