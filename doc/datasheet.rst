@@ -70,7 +70,8 @@ Results
 -------
 
 The figures below are from `signoff run` in `.ci/run` on a clean clone of
-commit 7664b08, which ended SIGNOFF PASS for all seven configurations.
+commit 7664b08, which ended SIGNOFF PASS for all seven configurations; a
+later clean-clone run of 4d1a6fe gave the same figures.
 Every row simulates all six blocks extracted from their layouts (Magic's
 extraction with parallel fingers merged, which signoff calls "configured"
 netlists). Worst is over tt, ss_cold and ff_hot and the mismatch seeds

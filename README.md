@@ -252,7 +252,10 @@ sample), the dac bench (24 samples, 20.0 minutes) and the gain bench
 (24 samples, 11.7 minutes), from the CPU table that CI prints. Before the
 blocks were drawn, the dac bench alone took 43 to 51 CPU minutes, because
 every point of its DC code sweep fell back to gmin stepping; it now steps
-every code in one transient.
+every code in one transient. A second clean-clone run, of 4d1a6fe
+(documents and records since 7664b08), ended SIGNOFF PASS on all seven
+configurations with the same figures in 851 s and 71 CPU minutes of user
+time (trim 25.4, dac 14.8, gain 10.5 CPU minutes).
 
 `make layout` draws every block into build/gds (CI runs it before sign-off,
 and every target that simulates depends on it), `make floorplan-png` and
