@@ -208,7 +208,9 @@ them: the trim DAC is segmented where the specification names a MOS-ladder
 DAC; the plan's open-loop gain (90 dB) and first-stage gain (80 dB)
 budgets, which the olgain bench prints as own stretch rows and which miss
 at the ends of the output range at ss_cold and ff_hot; the dac bench's CPU
-aim with the DAC extracted; and the ripple-reduction loop, not built yet.
+aim with the DAC extracted; the held code at the fs process, outside the
+locked corners, which reaches 43.9 uV on one seed of six (doc/records.rst);
+and the ripple-reduction loop, not built yet.
 
 Every row of signoff/ledger_null.toml simulates all six blocks from
 Magic's extraction, each first matched against its schematic by its own
