@@ -33,7 +33,8 @@ OUT             analog out   0.1 V to VDD - 0.1 V into 10 pF
 IREF            analog in    5 uA sourced into the pin, which sits at 0.74 to
                              0.81 V (a pfet mirror on VDD feeds it)
 CLK             digital in   64 kHz, high and low times equal within 10 ns
-RST_N           digital in   asserted low asynchronously, released on CLK
+RST_N           digital in   asserted low asynchronously, released on the
+                             second CLK rise after it rises
 TRIM[7:0]       digital in   trim code, two's complement
 TRIM_LOAD       digital in   load strobe for TRIM
 =============== ============ ==================================================
@@ -57,8 +58,13 @@ periods after it. The logic samples TRIM_LOAD through a two-flop
 synchroniser and loads the code on the third consecutive synchronised high,
 4 to 5 periods after the rise, once a strobe. A strobe shorter than 2
 periods never loads, and one of 4 periods or longer always does. Code -128
-is held at -127. After reset the code is 0, and a strobe high across the
-release of reset is ignored until TRIM_LOAD has been low.
+is held at -127.
+
+After reset the code is 0. The logic releases its reset on the second CLK
+rise after RST_N rises, and a strobe loads only after TRIM_LOAD has been low
+at a later CLK rise, so TRIM_LOAD must stay low for at least three CLK
+periods after RST_N rises. A strobe that starts sooner can be ignored, and
+one high across the release always is. The code then stays 0.
 
 The production trim (trim/ln_trim.py) applies 15 mV and 30 mV through
 50 Ohm at code 0 and takes the offset as the intercept, measures the step at

@@ -489,3 +489,10 @@ Findings of later runs
        transitions. The macro deck runs with trtol=1 (doc/failures.rst).
      - make macro, recorded in doc/records.rst: code +40 loaded, OUT moved
        92.6 uV input-referred.
+   * - 42
+     - A strobe soon after RST_N rises is ignored, but the datasheet gave
+       no release time.
+     - datasheet incomplete
+     - Port table and "Loading a trim code" state it.
+     - None. The logic bench's loading strobes start at least five periods
+       after RST_N rises.
