@@ -259,7 +259,14 @@ every point of its DC code sweep fell back to gmin stepping; it now steps
 every code in one transient. A second clean-clone run, of 4d1a6fe
 (documents and records since 7664b08), ended SIGNOFF PASS on all seven
 configurations with the same figures in 851 s and 71 CPU minutes of user
-time (trim 25.4, dac 14.8, gain 10.5 CPU minutes).
+time (trim 25.4, dac 14.8, gain 10.5 CPU minutes). A clean-clone run of
+3fa5805 (documents and the locked limits of ln_rrl since then) on a slower
+host, 8 cores of a 2 GHz AMD EPYC, ended SIGNOFF PASS on all seven with the
+same figures but took 2511 s and 261 CPU minutes of user time (trim 97.7,
+dac 55.1, gain 38.8 CPU minutes), over the budget. On that host the func
+deck at tt took 32 CPU s alone against 63 s inside the CI run, so about half
+of the rise comes from eight simulations sharing the host. It stands in
+signoff/pending as ci_cpu.
 
 `make layout` draws every block into build/gds (CI runs it before sign-off,
 and every target that simulates depends on it), `make floorplan-png` and
