@@ -265,8 +265,11 @@ host, 8 cores of a 2 GHz AMD EPYC, ended SIGNOFF PASS on all seven with the
 same figures but took 2511 s and 261 CPU minutes of user time (trim 97.7,
 dac 55.1, gain 38.8 CPU minutes), over the budget. On that host the func
 deck at tt took 32 CPU s alone against 63 s inside the CI run, so about half
-of the rise comes from eight simulations sharing the host. It stands in
-signoff/pending as ci_cpu.
+of the rise comes from eight simulations sharing the host. The same
+clean-clone run of 111d86f held to two of those cores (`taskset -c 0,1`)
+also ended SIGNOFF PASS on all seven, but took 7264 s, over CI's 7200 s,
+and 225 CPU minutes of user time (trim 80.2, dac 47.7, gain 33.4). It stands
+in signoff/pending as ci_cpu.
 
 `make layout` draws every block into build/gds (CI runs it before sign-off,
 and every target that simulates depends on it), `make floorplan-png` and
